@@ -47,12 +47,12 @@ C {lab_pin.sym} -20 800 0 0 {name=l18 lab=PH1A}
 C {lab_pin.sym} 20 830 0 1 {name=l19 lab=CA}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
 T {a few kOhm at 1.7 V, tau under 1 ns with C_D; small for low injection} 60 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=M2A l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=M2A l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l21 lab=CA}
 C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=PH2}
 C {lab_pin.sym} 20 1130 0 1 {name=l23 lab=VB}
 C {lab_pin.sym} 20 1100 0 1 {name=l24 lab=VSS}
-T {equal to M1A so the injection matches} 60 1040 0 0 0.2 0.2 {}
+T {1.5 x M1A: its turn-off charge on C_D cancels that of M1A} 60 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 950 0 0 {name=CDA model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 920 0 1 {name=l25 lab=CA}
 C {lab_pin.sym} 300 980 0 1 {name=l26 lab=VSS}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 580 800 0 0 {name=l28 lab=PH1B}
 C {lab_pin.sym} 620 830 0 1 {name=l29 lab=CB}
 C {lab_pin.sym} 620 800 0 1 {name=l30 lab=VSS}
 T {equal to M1A} 660 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=M2B l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=M2B l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=l31 lab=CB}
 C {lab_pin.sym} 580 1100 0 0 {name=l32 lab=PH2}
 C {lab_pin.sym} 620 1130 0 1 {name=l33 lab=VB}
