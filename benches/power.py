@@ -53,13 +53,14 @@ def main():
     vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     result, waves, _ = convert(VDIFF, N, name="power")
     analog, logic = column_power(waves, result.done_time, vdd, vddd)
+    report("vdda_uw", analog * 1e6)
+    report("vddd_column_uw", logic * 1e6)
+
+    # The column part is printed first, so that a failed sequencer run still leaves it in the log
     sequencer, count = sequencer_power(decision_stimulus(waves, vddd))
     if count != result.count:
         raise BenchError(f"the stdcell sequencer counts {count} from the column's decisions, "
                          f"the column run counts {result.count}")
-
-    report("vdda_uw", analog * 1e6)
-    report("vddd_column_uw", logic * 1e6)
     report("sequencer_uw", sequencer)
     report("power_uw", analog * 1e6 + logic * 1e6 + sequencer)
 
