@@ -19,6 +19,12 @@ BLANK = 2
 # The bench releases RST_N at 0.1 us
 RESET_RELEASE = 0.2e-6
 
+# The PSP models now and then collapse the time step at a switching edge (fast corner, 12.8 us
+# into the 0.2 V sweep point). Such a run is repeated once at the tighter tolerance, which has
+# completed where the first one stopped; any other failure ends the bench.
+SOLVER = ".option method=gear reltol=1e-3 klu cshunt=1e-16"
+FALLBACK_SOLVER = ".option method=gear reltol=1e-4 cshunt=1e-16"
+
 COLUMN_NODES = {name: f"xcolumn.{name}" for name in ("q_l", "swap", "int_rst", "freeze")}
 
 
@@ -55,13 +61,26 @@ def conversion_deck(vdiff, n=128, test=False, tstop=None, extra=""):
     if found != 1:
         raise BenchError("the deck needs exactly one .tran line")
     body = body.replace("$ROOT", str(ROOT))
-    header = (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-              ".option method=gear reltol=1e-3 klu\n")
+    header = f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{SOLVER}\n"
     return f"{title}\n{header}{extra}{body}"
 
 
 def run_deck(text, name):
-    """Runs one ngspice deck in the bench folder and returns its log."""
+    """Runs one ngspice deck in the bench folder and returns its log and run time."""
+    try:
+        return run_once(text, name)
+    except TimestepError as error:
+        if SOLVER not in text:
+            raise
+        print(f"{name}: {error}; repeated with '{FALLBACK_SOLVER}'", file=sys.stderr)
+        return run_once(text.replace(SOLVER, FALLBACK_SOLVER), f"{name}_retry")
+
+
+class TimestepError(BenchError):
+    pass
+
+
+def run_once(text, name):
     folder = Path(environment()["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -72,11 +91,13 @@ def run_deck(text, name):
                                 stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"})
     elapsed = time.monotonic() - started
     output = log.read_text(errors="replace")
+    if "timestep too small" in output.lower():
+        raise TimestepError(f"ngspice on {deck}: timestep too small; see {log}")
     if result.returncode != 0:
         raise BenchError(f"ngspice stopped with code {result.returncode} on {deck}; see {log}")
     for line in output.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "simulation interrupted" in lowered:
+        if lowered.startswith("error") or "simulation interrupted" in lowered:
             raise BenchError(f"ngspice on {deck}: {line.strip()}")
     return output, elapsed
 
