@@ -11,4 +11,4 @@ The same deck stops at the same time when rerun alone, so it is not a load effec
 Fix
 ---
 
-The column decks now carry cshunt=1e-16, which is small against the 5 fF wire estimates. A run that still stops with a collapsed time step is repeated once at reltol 1e-4 without KLU, and the repeat is named in the bench's error output and in its own log (NAME_retry.log). Any other failure, or a second collapse, still ends the bench.
+The column decks now carry cshunt=1e-16, which is small against the 5 fF wire estimates. A run that still stops with a collapsed time step is repeated once at reltol 1e-4 without KLU, and the repeat is named in the bench's error output and in its own log (NAME_retry.log). Any other failure, or a second collapse, still ends the bench. In the next CI run every sweep point completed, and one of the 95 column runs (fast, 0.6 V) needed the repeat.

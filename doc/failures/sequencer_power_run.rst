@@ -11,7 +11,12 @@ We ran the first 0.6 to 8 us of the deck with thirteen sets of solver settings a
 - At reltol 1e-3 the run went on, but took steps of 0.4 to 0.8 ns across each CLK edge. The enable flip-flops (test mode, NSEL) then changed state on falling edges, and the start of the conversion was never seen. The same flip-flop with the same feedback mux works in a deck of its own, so the gate-level netlist is not at fault. Its Verilog, run in Icarus on the kit's cell models, finished the conversion with the right count.
 - At reltol 1e-4 the flip-flops behave, but the step collapsed at a rising CLK edge with 40 clock pins on the 100 Ohm source.
 
-Fix
----
+Attempts
+--------
 
-The deck keeps reltol at 1e-4, adds 0.1 fF on every node (cshunt), and drives the 40 clock pins through an sg13g2_buf_4, as a clock tree would. The buffer's current is counted in VDDD. The whole N = 128 conversion then completed with the column's count of 77, at 13.4 uW (hand run of the deck with the decisions of the typical column run). With 0.1 fF on every node but no buffer it also completed, at 12.0 uW. One run each is all that was done, so CI is the first repeat. The run takes about 24 minutes on one thread, so the power bench is allowed 50 minutes.
+1. reltol 1e-4 with 0.1 fF on every node (cshunt) completed the whole N = 128 conversion with the column's count of 77, at 12.0 uW (hand run of the deck with the decisions of the typical column run).
+2. The same with the 40 clock pins driven through an sg13g2_buf_4, as a clock tree would, completed at 13.4 uW with the buffer counted in VDDD. This is the deck that the power bench runs now, and it takes about 24 minutes on one thread, so the bench is allowed 50 minutes.
+3. In CI on a clean clone the deck of attempt 2 stopped again with "timestep too small" at a rising CLK edge (2.4 us, node clk_pin), on the same stimulus. The collapse fell on the first step after the clock source's breakpoint.
+4. A smooth clock with no breakpoint (a tanh of a sine with 1 ns edges, no buffer, settings of attempt 1) stopped at 7.15 us, 0.65 us past a falling edge, on node clk (hand run). The breakpoint is therefore not the cause.
+
+The power row stays pending with 32.6 uW from the hand runs (19.1 uW VDDA and 13.4 uW sequencer).

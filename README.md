@@ -26,18 +26,23 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads. Nothing is drawn yet, and the model is not built yet.
+All figures are from the schematic, with estimated wire loads. Nothing is drawn yet, and the model is not built yet. "CI" is the `signoff run` of `make test` on a clean clone of commit d2bcacb, whose circuits and benches this revision keeps.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| count, 0.5 V below 2.2 V, N = 128, typical | 77 (38 + 39) | 76 to 77 | `signoff sim signoff/column.toml typ --corner typ` |
-| counts at 0, 0.2, 0.4, 0.6, 0.8 V, typical | 14, 40, 65, 90, 115 | | `signoff sim signoff/column.toml sweep --corner typ` |
-| INL against the end-point line, typical | 0.75 LSB | 2 LSB | same sweep |
-| gain error, typical | -1.37% | 15% | same sweep |
-| Vref,shift from the sweep's slope, typical | 1.014 V | | same sweep |
-| count change over two successive conversions | 0 | 1 | `signoff sim signoff/column.toml twice --corner typ` |
-| C_INT change across the swap window | 0.13 of a step | 0.05 | typ run above, pending |
-| VDDA power of the column, typical | 19.1 uW | 50 uW with the sequencer | power bench, column run only; the sequencer run gives no figure yet |
-| t128, one N = 128 conversion | 90 s | | typ run above, one ngspice thread |
+| count, 0.5 V below 2.2 V, N = 128, typical | 77 (38 + 39) | 76 to 77 | CI, typ bench |
+| counts at 0, 0.2, 0.4, 0.6, 0.8 V | 14, 40, 65, 90, 115 at typ, slow and cold; 14, 40, 65, 91, 116 at fast | | CI, sweep bench |
+| INL against the corner's end-point line | 0.75 LSB (typ, slow, cold), 0.5 LSB (fast) | 2 LSB typ, 3 LSB | CI, sweep bench |
+| gain error | -1.37% (typ, slow, cold), -0.39% (fast) | 15% | CI, sweep bench |
+| Vref,shift from the sweep's slope | 1.014 V (typ, slow, cold), 1.004 V (fast) | | CI, sweep bench |
+| comparator decision, 1 mV overdrive, slow | 3.87 ns | 20 ns | CI, comparator deck |
+| noise at N = 1024, estimate from .noise | 0.050 LSB | 0.5 LSB (stretch) | CI, noise deck |
+| count change over two successive conversions | 0 | 1 | CI, twice bench |
+| INT_RST and FREEZE edges to the nearest PH1 edge | 4.78 ns | 2 ns | CI, typ bench |
+| C_INT change across the swap window | 0.13 of a step | 0.05 | CI, typ bench, pending |
+| test-mode error, 40 samples at typ and slow | worst 4.31 count, 31 of 80 over 1 | 1 | CI, testmode bench, pending until the chop is built |
+| power, typical | 19.2 uW VDDA (CI) + 13.4 uW sequencer (hand run of the stdcell deck) | 50 uW | power bench; its sequencer run stopped in CI, pending |
+| t128, one N = 128 conversion | 86 s | | CI, typ bench, one ngspice thread |
+| CI time, 8 cores | 2160 s | 120 min | `bash .ci/run` on a clean clone with an empty HOME |
 
-The CI time has not been measured on this revision yet.
+Everything that is not met or not built yet is listed in signoff/pending, with its best figure.
