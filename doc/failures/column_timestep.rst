@@ -1,14 +1,14 @@
 Column run stopped at the fast corner
 =====================================
 
-In a CI run on a clean clone, the 0.2 V point of the sweep at the fast corner stopped with "timestep too small" 12.8 us into the conversion, so the corner rows of the sweep had no figure at fast. The other three corners completed.
+In the CI run of commit 9ee6fc6 on a clean clone (schematic), the 0.2 V point of the sweep at the fast corner stopped with "timestep too small" 12.8 us into the conversion, so the corner rows of the sweep had no figure at fast. The other three corners completed.
 
 Cause
 -----
 
-The same deck stops at the same time when rerun alone, so it is not a load effect. Small changes of the solver each let it complete with the same count of 40 (19 + 21): 0.1 fF on every node (cshunt), the default solver in place of KLU, or reltol 5e-4. We read this as the step control of the sg13_hv PSP models meeting a switching edge, as the kit notes describe, and not as a fault of the circuit.
+The same deck, rerun alone by hand with ngspice, stops at the same time, so it is not a load effect. Small changes of the solver each let it complete with the same count of 40 (19 + 21): 0.1 fF on every node (cshunt), the default solver in place of KLU, or reltol 5e-4. We read this as the step control of the sg13_hv PSP models meeting a switching edge, as the kit notes describe, and not as a fault of the circuit.
 
 Fix
 ---
 
-The column decks now carry cshunt=1e-16, which is small against the 5 fF wire estimates. A run that still stops with a collapsed time step is repeated once at reltol 1e-4 without KLU, and the repeat is named in the bench's error output and in its own log (NAME_retry.log). Any other failure, or a second collapse, still ends the bench. In the next CI run every sweep point completed, and one of the 95 column runs (fast, 0.6 V) needed the repeat.
+The column decks now carry cshunt=1e-16, which is small against the 5 fF wire estimates. A run that still stops with a collapsed time step is repeated once at reltol 1e-4 without KLU, and the repeat is named in the bench's error output and in its own log (NAME_retry.log). Any other failure, or a second collapse, still ends the bench. In the CI run of commit d2bcacb every sweep point completed, and one of the 95 column runs (fast, 0.6 V) needed the repeat.

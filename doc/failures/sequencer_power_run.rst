@@ -1,7 +1,7 @@
 Sequencer power run gave no figure
 ==================================
 
-The power bench runs the sequencer as sg13g2_stdcell transistors in a second ngspice process, fed with the decisions of the column run. That run stopped with "timestep too small" on node clk, at 3.0 us in a hand run and at 3.4 us in CI, so the power row had no figure.
+The power bench runs the sequencer as sg13g2_stdcell transistors (the kit's cell netlists under the Yosys mapping, no layout) in a second ngspice process, fed with the decisions of the column run. That run stopped with "timestep too small" on node clk, at 3.0 us in a hand run and at 3.4 us in CI, so the power row had no figure.
 
 Cause
 -----
@@ -16,7 +16,7 @@ Attempts
 
 1. reltol 1e-4 with 0.1 fF on every node (cshunt) completed the whole N = 128 conversion with the column's count of 77, at 12.0 uW (hand run of the deck with the decisions of the typical column run).
 2. The same with the 40 clock pins driven through an sg13g2_buf_4, as a clock tree would, completed at 13.4 uW with the buffer counted in VDDD. This is the deck that the power bench runs now, and it takes about 24 minutes on one thread, so the bench is allowed 50 minutes.
-3. In CI on a clean clone the deck of attempt 2 stopped again with "timestep too small" at a rising CLK edge (2.4 us, node clk_pin), on the same stimulus. The collapse fell on the first step after the clock source's breakpoint.
+3. In both CI runs on clean clones (commits 9ee6fc6 and d2bcacb) the deck of attempt 2 stopped again with "timestep too small" at a rising CLK edge (2.4 us, node clk_pin), on the same stimulus. The collapse fell on the first step after the clock source's breakpoint.
 4. A smooth clock with no breakpoint (a tanh of a sine with 1 ns edges, no buffer, settings of attempt 1) stopped at 7.15 us, 0.65 us past a falling edge, on node clk (hand run). The breakpoint is therefore not the cause.
 
 The power row stays pending with 32.6 uW from the hand runs (19.1 uW VDDA and 13.4 uW sequencer).
