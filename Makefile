@@ -14,6 +14,7 @@ SEED ?= 1
 all: netlists rtl
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # SCHEMATIC NETLISTS
 # xschem needs a ~/.xschem folder, and runs started together need an in-memory undo buffer.
@@ -31,7 +32,7 @@ typ: all
 	@sed -n 's/.*count=\([0-9]*\).*/count = \1/p' build/typ.log
 
 testmode: all
-	signoff sim $(CONFIG) testmode --corner typ --samples 1 --seed $(SEED) | tee build/testmode.log
+	signoff sim $(CONFIG) testmode --corner typ --samples 2 --seed $(SEED) | tee build/testmode.log
 
 corners: all
 	signoff sim $(CONFIG) sweep

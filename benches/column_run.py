@@ -5,16 +5,19 @@ import sys
 import time
 from pathlib import Path
 
-from pigsac import conversion, read_raw
+import numpy as np
+
+from pigsac import conversion, falling_edges, read_raw, rising_edges, sample
 
 ROOT = Path.cwd()
 DECK = ROOT / "benches" / "conversion.sp"
 NSEL = {128: 0, 256: 1, 1024: 2}
 
-# Start edge at 3.5 us, then N counted cycles and two blanks of two cycles
+# Start edge at 3.5 us, then N counted cycles and four blanks of two cycles
 START_EDGE = 3.5e-6
 CYCLE = 100e-9
 BLANK = 2
+BLANKS = 4
 
 # The bench releases RST_N at 0.1 us
 RESET_RELEASE = 0.2e-6
@@ -25,7 +28,7 @@ RESET_RELEASE = 0.2e-6
 SOLVER = ".option method=gear reltol=1e-3 klu cshunt=1e-16"
 FALLBACK_SOLVER = ".option method=gear reltol=1e-4 cshunt=1e-16"
 
-COLUMN_NODES = {name: f"xcolumn.{name}" for name in ("q_l", "swap", "int_rst", "freeze")}
+COLUMN_NODES = {name: f"xcolumn.{name}" for name in ("q_l", "swap", "int_rst", "freeze", "chop")}
 
 
 class BenchError(RuntimeError):
@@ -47,7 +50,7 @@ def set_param(text, name, value):
     return pattern.sub(f".param {name} = {value}", text)
 
 
-def conversion_deck(vdiff, n=128, test=False, tstop=None, extra=""):
+def conversion_deck(vdiff, n=128, test=False, tstop=None, extra="", netlist=None):
     env = environment()
     if n not in NSEL:
         raise BenchError(f"N = {n} is not one of {sorted(NSEL)}")
@@ -56,12 +59,12 @@ def conversion_deck(vdiff, n=128, test=False, tstop=None, extra=""):
     body = set_param(body, "vdiff", f"{vdiff:.6g}")
     body = set_param(body, "nsel", NSEL[n])
     body = set_param(body, "test", int(test))
-    stop = tstop or START_EDGE + (n + 2 * BLANK + 3) * CYCLE
+    stop = tstop or START_EDGE + (n + BLANKS * BLANK + 3) * CYCLE
     body, found = re.subn(r"^\.tran .*$", f".tran 5n {stop:.4g} uic", body, flags=re.MULTILINE)
     if found != 1:
         raise BenchError("the deck needs exactly one .tran line")
     body = body.replace("$ROOT", str(ROOT))
-    header = f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{SOLVER}\n"
+    header = f".include {env['SIGNOFF_HEADER']}\n.include {netlist or env['SIGNOFF_NETLIST']}\n{SOLVER}\n"
     return f"{title}\n{header}{extra}{body}"
 
 
@@ -102,11 +105,11 @@ def run_once(text, name):
     return output, elapsed
 
 
-def convert(vdiff, n=128, test=False, name=None, extra=""):
+def convert(vdiff, n=128, test=False, name=None, extra="", netlist=None):
     """One transistor-level conversion; returns the extracted conversion, waveforms and run time."""
     name = name or f"conversion_{n}_{'test' if test else 'normal'}_{vdiff:.3f}"
     folder = Path(environment()["SIGNOFF_DIR"])
-    text = conversion_deck(vdiff, n, test, extra=extra).replace("write conversion.raw", f"write {name}.raw")
+    text = conversion_deck(vdiff, n, test, extra=extra, netlist=netlist).replace("write conversion.raw", f"write {name}.raw")
     _, elapsed = run_deck(text, name)
     waves = read_raw(folder / f"{name}.raw")
     result = conversion(waves, float(environment()["SIGNOFF_VDDD"]), test_mode=test, names=COLUMN_NODES,
@@ -119,3 +122,30 @@ def convert(vdiff, n=128, test=False, name=None, extra=""):
 def report(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
+
+
+# INTEGRATOR SETTLING
+# PH1 falls at 46.5 ns and PH2 rises at 51.5 ns, when the comparator latches. The state is read
+# just before that edge and again at 99.5 ns, both with PH1 and PH2 low, so that the clock
+# kicks of the comparator, which return within the cycle, drop out.
+LATCH_AFTER_PH1 = 4e-9
+END_AFTER_PH1 = 53e-9
+
+
+def integrator_settling(waves, vdd, start, stop):
+    """Largest move of P2 - P1 from the latch edge to the end of the same cycle, over the counted cycles."""
+    time = waves.time
+    rises = rising_edges(time, waves["ph1"], vdd / 2)
+    falls = falling_edges(time, waves["ph1"], vdd / 2)
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size == 0:
+        raise BenchError("no PH1 cycle between the given times")
+    falls = np.array([falls[falls > rise][0] for rise in rises])
+    running = ((sample(time, waves["xcolumn.frz_h"], rises + 2e-9) < vdd / 2)
+               & (sample(time, waves["xcolumn.ir_h"], rises + 2e-9) < vdd / 2))
+    if not running.any():
+        raise BenchError("no counted cycle between the given times")
+    falls = falls[running]
+    state = waves["xcolumn.p2"] - waves["xcolumn.p1"]
+    moves = sample(time, state, falls + END_AFTER_PH1) - sample(time, state, falls + LATCH_AFTER_PH1)
+    return float(np.abs(moves).max()), int(running.sum())

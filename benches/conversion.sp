@@ -74,7 +74,7 @@ xcolumn vdda vddd 0 pix shr shs vped ph1 ph2 clk vb vbn rst_n start test nsel0 n
 .control
 set num_threads=1
 save clk ph1 done vb
-+ xcolumn.q_l xcolumn.swap xcolumn.int_rst xcolumn.freeze xcolumn.ir_h xcolumn.frz_h
++ xcolumn.q_l xcolumn.swap xcolumn.int_rst xcolumn.freeze xcolumn.chop xcolumn.ir_h xcolumn.frz_h xcolumn.ch_h xcolumn.ch_hb
 + xcolumn.p1 xcolumn.p2 xcolumn.vr xcolumn.vs xcolumn.ga xcolumn.gb
 + xcolumn.xpair.sa xcolumn.xpair.sb
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10

@@ -36,7 +36,7 @@ XCLKBUF clk clk_pin vddd 0 sg13g2_buf_4
 * SEQUENCER
 XSEQ vddd 0 clk rst_n start test nsel0 nsel1 q_l_in swap int_rst freeze done
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c1_9 c1_10 pigsac_seq_stdcell
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c1_9 c1_10 chop pigsac_seq_stdcell
 
 * LOADS
 CSWAP swap 0 5f
@@ -65,20 +65,21 @@ CC1_7 c1_7 0 5f
 CC1_8 c1_8 0 5f
 CC1_9 c1_9 0 5f
 CC1_10 c1_10 0 5f
+CCHOP chop 0 5f
 
 .control
 set num_threads=1
 save v(vddd) v(start) v(done) i(VDDD)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7) v(count8) v(count9) v(count10)
-tran 10n 13.7u
+tran 10n 14.1u
 
 * WINDOW
 * A failed measure keeps its old value, so every one starts at -1 and is checked.
 let supply = -1
 let t_start = -1
 let t_done = -1
-meas tran supply avg v(vddd) from=100n to=13.6u
+meas tran supply avg v(vddd) from=100n to=14.0u
 let half = supply / 2
 meas tran t_start when v(start)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1

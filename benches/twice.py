@@ -1,7 +1,7 @@
 from pathlib import Path
 
-from column_run import (COLUMN_NODES, CYCLE, START_EDGE, BLANK, conversion_deck, environment, report,
-                        run_deck, set_param)
+from column_run import (BLANK, BLANKS, COLUMN_NODES, CYCLE, START_EDGE, conversion_deck, environment,
+                        report, run_deck, set_param)
 from pigsac import Waveforms, conversion, read_raw, rising_edges, sample
 
 VDIFF = 0.5
@@ -19,7 +19,7 @@ def window(waves, start, stop):
 def main():
     env = environment()
     vddd = float(env["SIGNOFF_VDDD"])
-    stop = FRAME + START_EDGE + (N + 2 * BLANK + 3) * CYCLE
+    stop = FRAME + START_EDGE + (N + BLANKS * BLANK + 3) * CYCLE
     text = conversion_deck(VDIFF, N, tstop=stop)
     text = set_param(text, "frame", f"{FRAME:.6g}").replace("write conversion.raw", "write twice.raw")
     run_deck(text, "twice")

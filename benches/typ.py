@@ -1,6 +1,6 @@
 import numpy as np
 
-from column_run import convert, report, environment
+from column_run import convert, environment, integrator_settling, report
 from pigsac import falling_edges, rising_edges, sample
 
 VDIFF = 0.5
@@ -27,21 +27,26 @@ def phase_margin(time, ph1, control, vdd, start, stop):
     return min(margins)
 
 
-def freeze_window(time, freeze, vdd):
-    opens = rising_edges(time, freeze, vdd / 2)
-    closes = falling_edges(time, freeze, vdd / 2)
-    window_open = opens[opens > START][0]
+def swap_window(waves, vdd, vddd):
+    """Opening and closing of the frozen window in which SWAP rises."""
+    time = waves.time
+    opens = rising_edges(time, waves["xcolumn.frz_h"], vdd / 2)
+    closes = falling_edges(time, waves["xcolumn.frz_h"], vdd / 2)
+    swap = rising_edges(time, waves["xcolumn.swap"], vddd / 2)
+    swap = swap[swap > START]
+    if swap.size == 0:
+        raise RuntimeError("SWAP never rises inside the conversion")
+    window_open = opens[opens < swap[0]][-1]
     return window_open, closes[closes > window_open][0]
 
 
-def swap_hold(waves, vdd):
+def swap_hold(waves, vdd, vddd):
     """C_INT voltage at the end of the last PH2 before the first frozen PH1 and before the first PH1 after the window."""
     time = waves.time
-    freeze = waves["xcolumn.frz_h"]
     ph1 = waves["ph1"]
     ph1_rises = rising_edges(time, ph1, vdd / 2)
     ph2_ends = falling_edges(time, ph1, vdd / 2) + 50e-9
-    window_open, window_close = freeze_window(time, freeze, vdd)
+    window_open, window_close = swap_window(waves, vdd, vddd)
     first_frozen = ph1_rises[ph1_rises > window_open][0]
     first_free = ph1_rises[ph1_rises > window_close][0]
     before = ph2_ends[ph2_ends < first_frozen].max()
@@ -50,11 +55,10 @@ def swap_hold(waves, vdd):
     return float(sample(time, vc, [before])[0]), float(sample(time, vc, [after])[0])
 
 
-def hold_sharing(waves, vdd):
+def hold_sharing(waves, vdd, vddd):
     """Fraction of the held difference lost when the follower gates change hold capacitors at the swap."""
     time = waves.time
-    freeze = waves["xcolumn.frz_h"]
-    window_open, window_close = freeze_window(time, freeze, vdd)
+    window_open, window_close = swap_window(waves, vdd, vddd)
     before = window_open - 10e-9
     after = window_close
     held = waves["xcolumn.vr"] - waves["xcolumn.vs"]
@@ -63,7 +67,8 @@ def hold_sharing(waves, vdd):
 
 
 def main():
-    vdd = float(environment()["SIGNOFF_VDD"])
+    env = environment()
+    vdd, vddd = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDD"])
     result, waves, elapsed = convert(VDIFF, N, name="typ")
     report("count", result.count)
     report("c1", result.c1)
@@ -75,11 +80,15 @@ def main():
                  for name in ("xcolumn.ir_h", "xcolumn.frz_h"))
     report("control_margin_ns", margin * 1e9)
 
-    vc_before, vc_after = swap_hold(waves, vdd)
+    move, cycles = integrator_settling(waves, vdd, start, result.done_time)
+    report("settling_cycles", cycles)
+    report("settling_fraction", move / STEP)
+
+    vc_before, vc_after = swap_hold(waves, vdd, vddd)
     report("swap_vc_before_mv", vc_before * 1e3)
     report("swap_vc_after_mv", vc_after * 1e3)
     report("swap_step_fraction", abs(vc_after - vc_before) / STEP)
-    report("hold_shared_fraction", hold_sharing(waves, vdd))
+    report("hold_shared_fraction", hold_sharing(waves, vdd, vddd))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ class CountError(ValueError):
 
 
 BUS_WIDTH = 11
-CONTROLS = ("q_l", "swap", "int_rst", "freeze", "done")
+CONTROLS = ("q_l", "swap", "int_rst", "freeze", "done", "chop")
 DEFAULT_NAMES = {
     "clk": "clk",
     **{name: name for name in CONTROLS},
@@ -82,6 +82,10 @@ class Stream(HalfCounts):
     def half(self):
         return self.n // 2
 
+    @property
+    def quarter(self):
+        return self.n // 4
+
 
 def _bits(name, values):
     values = np.asarray(values)
@@ -99,40 +103,50 @@ def _runs(flags):
     return list(zip(np.flatnonzero(change == 1), np.flatnonzero(change == -1)))
 
 
-def count_stream(decision, int_rst, freeze, done, swap):
+def _check_level(name, bits, quarters, high):
+    """The control must hold one level at every edge of the given (number, run) quarters."""
+    for quarter, (start, stop) in quarters:
+        wrong = np.flatnonzero(bits[start:stop] != high)
+        if wrong.size:
+            level = "low" if high else "high"
+            raise CountError(f"{name} is {level} at edge {start + int(wrong[0])} "
+                             f"in counted quarter {quarter}")
+
+
+def count_stream(decision, int_rst, freeze, done, swap, chop):
     """Half counts of one conversion from the bits seen at successive rising CLK edges."""
     bits = {name: _bits(name, values) for name, values in
             (("decision", decision), ("int_rst", int_rst), ("freeze", freeze),
-             ("done", done), ("swap", swap))}
+             ("done", done), ("swap", swap), ("chop", chop))}
     lengths = {len(values) for values in bits.values()}
     if len(lengths) != 1:
-        raise CountError(f"the five bit sequences differ in length ({sorted(lengths)})")
+        raise CountError(f"the six bit sequences differ in length ({sorted(lengths)})")
 
     counted = ~bits["int_rst"] & ~bits["freeze"] & ~bits["done"]
     runs = _runs(counted)
     if not runs:
         raise CountError("no counted edge: INT_RST, FREEZE or DONE is high at every edge")
-    if len(runs) != 2:
+    if len(runs) != 4:
         found = ", ".join(f"{stop - start} edges from edge {start}" for start, stop in runs)
-        raise CountError(f"expected two counted runs, found {len(runs)} ({found})")
+        raise CountError(f"expected four counted runs, found {len(runs)} ({found})")
 
-    (first_start, first_stop), (second_start, second_stop) = runs
-    swap = bits["swap"]
-    if swap[first_start:first_stop].any():
-        edge = first_start + int(np.argmax(swap[first_start:first_stop]))
-        raise CountError(f"SWAP is high at edge {edge} in the first counted run")
-    if not swap[second_start:second_stop].all():
-        edge = second_start + int(np.argmin(swap[second_start:second_stop]))
-        raise CountError(f"SWAP is low at edge {edge} in the second counted run")
-    if first_stop - first_start != second_stop - second_start:
-        raise CountError(f"unequal halves: {first_stop - first_start} counted edges before the swap "
-                         f"and {second_stop - second_start} after it")
+    # SWAP AND CHOP
+    quarters = list(enumerate(runs, start=1))
+    _check_level("SWAP", bits["swap"], quarters[:2], high=False)
+    _check_level("SWAP", bits["swap"], quarters[2:], high=True)
+    _check_level("CHOP", bits["chop"], [quarters[0], quarters[3]], high=False)
+    _check_level("CHOP", bits["chop"], quarters[1:3], high=True)
+
+    # QUARTER LENGTHS
+    sizes = [int(stop - start) for start, stop in runs]
+    if len(set(sizes)) != 1:
+        raise CountError(f"unequal quarters: {sizes[0]}, {sizes[1]}, {sizes[2]} and {sizes[3]} "
+                         f"counted edges")
 
     decision = bits["decision"]
-    c1 = int(decision[first_start:first_stop].sum())
-    c2 = int(decision[second_start:second_stop].sum())
-    n = (first_stop - first_start) + (second_stop - second_start)
-    return Stream(c1=c1, c2=c2, n=n)
+    c1 = int(sum(decision[start:stop].sum() for start, stop in runs[:2]))
+    c2 = int(sum(decision[start:stop].sum() for start, stop in runs[2:]))
+    return Stream(c1=c1, c2=c2, n=sum(sizes))
 
 
 # BUSES AND WHOLE CONVERSION
@@ -190,7 +204,8 @@ def conversion(waveforms, vddd, test_mode=False, names=None, before=1e-9, after=
     sample_times = np.maximum(edges - before, time[0])
     seen = {key: levels(sample(time, waveforms[nodes[key]], sample_times), threshold)
             for key in CONTROLS}
-    stream = count_stream(seen["q_l"], seen["int_rst"], seen["freeze"], seen["done"], seen["swap"])
+    stream = count_stream(seen["q_l"], seen["int_rst"], seen["freeze"], seen["done"], seen["swap"],
+                          seen["chop"])
 
     # DONE
     done_rises = rising_edges(time, waveforms[nodes["done"]], threshold)

@@ -5,7 +5,7 @@
 /* verilator lint_off ASCRANGE */
 module pigsac_seq_cosim (
     input  logic [0:6]  inputs,   // CLK RST_N START TEST NSEL0 NSEL1 Q_L
-    output logic [0:25] outputs   // SWAP INT_RST FREEZE DONE COUNT0..10 C1_0..10
+    output logic [0:26] outputs   // SWAP INT_RST FREEZE DONE COUNT0..10 C1_0..10 CHOP
 );
 
 /* verilator lint_on ASCRANGE */
@@ -25,7 +25,8 @@ module pigsac_seq_cosim (
       .FREEZE  (outputs[2]),
       .DONE    (outputs[3]),
       .COUNT   (count),
-      .C1      (c1)
+      .C1      (c1),
+      .CHOP    (outputs[26])
   );
 
   for (genvar bit_index = 0; bit_index < 11; bit_index++) begin : g_bits

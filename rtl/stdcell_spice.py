@@ -9,6 +9,7 @@ PORT_ORDER = (
      "SWAP", "INT_RST", "FREEZE", "DONE"]
     + [f"COUNT{index}" for index in range(11)]
     + [f"C1_{index}" for index in range(11)]
+    + ["CHOP"]
 )
 SUPPLY = {"VDD": "VDDD", "VSS": "VSS"}
 

@@ -19,7 +19,7 @@ STEP = 0.5e-9
 
 
 def read_stream(name):
-    """Rows of (decision, int_rst, freeze, done, swap) and the expectation of a stream case."""
+    """Rows of (decision, int_rst, freeze, done, swap, chop) and the expectation of a stream case."""
     rows, expect = [], {}
     for line in (CASES / name).read_text().splitlines():
         if line.startswith("# expect "):
@@ -35,8 +35,8 @@ def read_stream(name):
 
 
 def stream_of(rows):
-    decision, int_rst, freeze, done, swap = rows.T
-    return count_stream(decision, int_rst, freeze, done, swap)
+    decision, int_rst, freeze, done, swap, chop = rows.T
+    return count_stream(decision, int_rst, freeze, done, swap, chop)
 
 
 # SYNTHETIC COLUMN RECORD
@@ -60,7 +60,7 @@ def column_record(rows, count, c1, rename=None, first_edge=FIRST_EDGE):
     previous_edge = np.concatenate(([0.0], edge_times[:-1]))
     rising_change = previous_edge + CELL_DELAY
     falling_change = previous_edge + PERIOD / 2 + CELL_DELAY
-    decision, int_rst, freeze, done, swap = rows.T
+    decision, int_rst, freeze, done, swap, chop = rows.T
 
     phase = np.mod(time - first_edge + PERIOD / 4, PERIOD) - PERIOD / 4
     clk = VDDD * np.clip(np.minimum(phase, PERIOD / 2 - phase) / EDGE + 0.5, 0, 1)
@@ -74,6 +74,7 @@ def column_record(rows, count, c1, rename=None, first_edge=FIRST_EDGE):
         "freeze": logic_trace(time, freeze, falling_change),
         "done": logic_trace(time, done, rising_change),
         "swap": logic_trace(time, swap, rising_change),
+        "chop": logic_trace(time, chop, falling_change),
     }
 
     # Buses hold other values until DONE, so a read before DONE is caught.
@@ -131,8 +132,10 @@ def test_half_counts_total():
 
 KNOWN_STREAMS = ["stream_n128_normal.txt", "stream_n128_second_higher.txt", "stream_n256_normal.txt",
                  "stream_n256_test.txt", "stream_n256_test_first_higher.txt"]
-BAD_STREAMS = ["stream_bad_third_run.txt", "stream_bad_unequal.txt", "stream_bad_no_count.txt",
-               "stream_bad_swap_early.txt", "stream_bad_swap_late.txt"]
+BAD_STREAMS = ["stream_bad_extra_run.txt", "stream_bad_unequal.txt", "stream_bad_unequal_quarters.txt",
+               "stream_bad_no_count.txt", "stream_bad_swap_early.txt", "stream_bad_swap_late.txt",
+               "stream_bad_chop_never.txt", "stream_bad_chop_at_start.txt", "stream_bad_chop_at_swap.txt",
+               "stream_bad_chop_until_done.txt"]
 
 
 @pytest.mark.parametrize("name", KNOWN_STREAMS)
@@ -143,6 +146,7 @@ def test_stream_counts_come_back_exactly(name):
     assert (stream.c1, stream.c2) == (expect["c1"], expect["c2"])
     assert stream.n == expect["n"]
     assert stream.half == expect["n"] // 2
+    assert stream.quarter == expect["n"] // 4
     assert stream.total == expect["c1"] + expect["c2"]
 
 
@@ -154,6 +158,18 @@ def test_halves_in_both_orders():
     assert second_higher.c1 - second_higher.c2 == -5
 
 
+def test_quarters_add_into_halves():
+    rows, _ = read_stream("stream_n128_normal.txt")
+    counted = ~rows[:, 1] & ~rows[:, 2] & ~rows[:, 3]
+    quarter_edges = np.flatnonzero(counted).reshape(4, 32)
+    rows[counted, 0] = False
+    rows[quarter_edges[1], 0] = True
+    rows[quarter_edges[2][:5], 0] = True
+
+    stream = stream_of(rows)
+    assert (stream.c1, stream.c2, stream.n) == (32, 5, 128)
+
+
 @pytest.mark.parametrize("name", BAD_STREAMS)
 def test_broken_window_fails(name):
     rows, expect = read_stream(name)
@@ -163,12 +179,16 @@ def test_broken_window_fails(name):
 
 def test_stream_rejects_other_values_and_lengths():
     rows, _ = read_stream("stream_n128_normal.txt")
-    decision, int_rst, freeze, done, swap = rows.T.astype(int)
+    decision, int_rst, freeze, done, swap, chop = rows.T.astype(int)
 
     with pytest.raises(CountError, match="differ in length"):
-        count_stream(decision[:-1], int_rst, freeze, done, swap)
+        count_stream(decision[:-1], int_rst, freeze, done, swap, chop)
+    with pytest.raises(CountError, match="differ in length"):
+        count_stream(decision, int_rst, freeze, done, swap, chop[:-1])
     with pytest.raises(CountError, match="values other than 0 and 1"):
-        count_stream(decision * 2, int_rst, freeze, done, swap)
+        count_stream(decision * 2, int_rst, freeze, done, swap, chop)
+    with pytest.raises(CountError, match="chop holds values other than 0 and 1"):
+        count_stream(decision, int_rst, freeze, done, swap, chop * 2)
 
 
 # BUSES AND WHOLE CONVERSION
@@ -258,14 +278,25 @@ def test_record_without_window_fails():
         conversion(column_record(rows, 0, 0), VDDD)
 
 
+@pytest.mark.parametrize("name", ["stream_bad_chop_never.txt", "stream_bad_chop_at_swap.txt",
+                                  "stream_bad_chop_until_done.txt"])
+def test_record_with_broken_chop_fails(name):
+    rows, expect = read_stream(name)
+    with pytest.raises(CountError, match=expect["error"]):
+        conversion(column_record(rows, 77, 41), VDDD)
+
+
 def test_renamed_nodes():
     rows, _ = read_stream("stream_n128_normal.txt")
-    record = column_record(rows, 77, 41, rename={"q_l": "xcolumn.q_l", "count10": "xcolumn.count10"})
-    result = conversion(record, VDDD, names={"q_l": "xcolumn.q_l", "count10": "xcolumn.count10"})
+    renamed = {"q_l": "xcolumn.q_l", "chop": "xcolumn.chop", "count10": "xcolumn.count10"}
+    record = column_record(rows, 77, 41, rename=renamed)
+    result = conversion(record, VDDD, names=renamed)
     assert (result.c1, result.c2, result.count) == (41, 36, 77)
 
     with pytest.raises(KeyError, match="no vector 'q_l'"):
         conversion(record, VDDD)
+    with pytest.raises(KeyError, match="no vector 'chop'"):
+        conversion(record, VDDD, names={"q_l": "xcolumn.q_l", "count10": "xcolumn.count10"})
     with pytest.raises(CountError, match="unknown signal 'decision'"):
         conversion(record, VDDD, names={"decision": "xcolumn.q_l"})
 
@@ -274,7 +305,7 @@ def test_edges_before_after_are_left_out():
     rows, _ = read_stream("stream_n128_normal.txt")
     rows[0, 1] = False
     record = column_record(rows, 77, 41)
-    with pytest.raises(CountError, match="expected two counted runs, found 3"):
+    with pytest.raises(CountError, match="expected four counted runs, found 5"):
         conversion(record, VDDD)
 
     result = conversion(record, VDDD, after=FIRST_EDGE + PERIOD / 2)

@@ -8,6 +8,8 @@ T {MIRROR} 0 -300 0 0 0.4 0.4 {}
 T {INTEGRATION CAPACITOR AND RESET} 800 -300 0 0 0.4 0.4 {}
 T {PH1 GATING, A SIDE} 0 300 0 0 0.4 0.4 {}
 T {PH1 GATING, B SIDE} 0 1300 0 0 0.4 0.4 {}
+T {MIRROR DRAIN EXCHANGE} 0 2400 0 0 0.4 0.4 {}
+T {CH_HB and CH_H never overlap, so DA and DB are never joined through the switches} 0 2440 0 0 0.2 0.2 {}
 T {ESTIMATED WIRE LOADS} 1600 -300 0 0 0.4 0.4 {}
 T {PH1A = PH1 and not FRZ and (SW or take), PH1B = PH1 and not FRZ and (not SW or take), where take = QB} 0 240 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=DA}
@@ -24,19 +26,22 @@ C {ipin.sym} -400 300 0 0 {name=p11 lab=PH1}
 C {opin.sym} -400 340 0 0 {name=p12 lab=PH1A}
 C {opin.sym} -400 380 0 0 {name=p13 lab=PH1B}
 C {iopin.sym} -400 420 0 0 {name=p14 lab=VDDA}
-C {iopin.sym} -400 460 0 0 {name=p15 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MPD l=10u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {ipin.sym} -400 460 0 0 {name=p16 lab=CH_H}
+C {ipin.sym} -400 500 0 0 {name=p17 lab=CH_HB}
+C {iopin.sym} -400 540 0 0 {name=p15 lab=VSS}
+T {the device on DA is the diode; the gate node stays on DA in both chop states} 0 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP1 l=6u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=DA}
-C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=DA}
+C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=NM1}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDDA}
-T {120 um2 at gm/I near 5 /V, 0.25% current sigma; Vsg near 1.1 V leaves follower headroom at 3.0 V} 60 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MPM l=10u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {42 um2 for a ratio-error sigma near 0.5%, a third of the first mirror's gate so three times faster; W/L of 1.2 keeps Vsg near 1.1 V for follower headroom at 3.0 V} 60 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MP2 l=6u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=DA}
-C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=DB}
+C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=NM2}
 C {lab_pin.sym} 420 -100 0 1 {name=l8 lab=VDDA}
-T {equal to MPD} 460 -160 0 0 0.2 0.2 {}
+T {equal to MP1} 460 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=CINT model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 1 {name=l9 lab=P2}
 C {lab_pin.sym} 800 -70 0 1 {name=l10 lab=P1}
@@ -179,3 +184,48 @@ C {lab_pin.sym} 2000 -70 0 1 {name=l112 lab=VSS}
 C {capa.sym} 2200 -100 0 0 {name=CWP2 value=5f m=1}
 C {lab_pin.sym} 2200 -130 0 1 {name=l113 lab=P2}
 C {lab_pin.sym} 2200 -70 0 1 {name=l114 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=MPX1A l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l200 lab=DA}
+C {lab_pin.sym} -20 2600 0 0 {name=l201 lab=CH0B}
+C {lab_pin.sym} 20 2630 0 1 {name=l202 lab=NM1}
+C {lab_pin.sym} 20 2600 0 1 {name=l203 lab=VDDA}
+T {PMOS alone, because DA and DB sit near 2.2 V where an NMOS is off. Small: its junctions carry the integrator swing at each exchange} 60 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2600 0 0 {name=MPX1B l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 1 {name=l204 lab=DB}
+C {lab_pin.sym} 380 2600 0 0 {name=l205 lab=CH1B}
+C {lab_pin.sym} 420 2630 0 1 {name=l206 lab=NM1}
+C {lab_pin.sym} 420 2600 0 1 {name=l207 lab=VDDA}
+T {as MPX1A} 460 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2600 0 0 {name=MPX2B l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 1 {name=l208 lab=DB}
+C {lab_pin.sym} 780 2600 0 0 {name=l209 lab=CH0B}
+C {lab_pin.sym} 820 2630 0 1 {name=l210 lab=NM2}
+C {lab_pin.sym} 820 2600 0 1 {name=l211 lab=VDDA}
+T {as MPX1A} 860 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2600 0 0 {name=MPX2A l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l212 lab=DA}
+C {lab_pin.sym} 1180 2600 0 0 {name=l213 lab=CH1B}
+C {lab_pin.sym} 1220 2630 0 1 {name=l214 lab=NM2}
+C {lab_pin.sym} 1220 2600 0 1 {name=l215 lab=VDDA}
+T {as MPX1A} 1260 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=MPC0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2870 0 1 {name=l216 lab=VDDA}
+C {lab_pin.sym} -20 2900 0 0 {name=l217 lab=CH_HB}
+C {lab_pin.sym} 20 2930 0 1 {name=l218 lab=CH0B}
+C {lab_pin.sym} 20 2900 0 1 {name=l219 lab=VDDA}
+T {local inverters give the PMOS switches their active-low gates} 60 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3100 0 0 {name=MNC0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3070 0 1 {name=l220 lab=CH0B}
+C {lab_pin.sym} -20 3100 0 0 {name=l221 lab=CH_HB}
+C {lab_pin.sym} 20 3130 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 20 3100 0 1 {name=l223 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2900 0 0 {name=MPC1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2870 0 1 {name=l224 lab=VDDA}
+C {lab_pin.sym} 380 2900 0 0 {name=l225 lab=CH_H}
+C {lab_pin.sym} 420 2930 0 1 {name=l226 lab=CH1B}
+C {lab_pin.sym} 420 2900 0 1 {name=l227 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3100 0 0 {name=MNC1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3070 0 1 {name=l228 lab=CH1B}
+C {lab_pin.sym} 380 3100 0 0 {name=l229 lab=CH_H}
+C {lab_pin.sym} 420 3130 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 420 3100 0 1 {name=l231 lab=VSS}

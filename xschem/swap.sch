@@ -23,6 +23,9 @@ C {opin.sym} -400 500 0 0 {name=p16 lab=FRZ_H}
 C {iopin.sym} -400 540 0 0 {name=p17 lab=VDDA}
 C {iopin.sym} -400 580 0 0 {name=p18 lab=VDDD}
 C {iopin.sym} -400 620 0 0 {name=p19 lab=VSS}
+C {ipin.sym} -400 660 0 0 {name=p20 lab=CH}
+C {opin.sym} -400 700 0 0 {name=p21 lab=CH_H}
+C {opin.sym} -400 740 0 0 {name=p22 lab=CH_HB}
 T {UP-SHIFTER SW} 0 50 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MLPS l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l1 lab=VDDD}
@@ -335,3 +338,79 @@ C {lab_pin.sym} 2900 1530 0 1 {name=l234 lab=VSS}
 C {capa.sym} 3100 1500 0 0 {name=CWGB value=5f m=1}
 C {lab_pin.sym} 3100 1470 0 1 {name=l235 lab=GB}
 C {lab_pin.sym} 3100 1530 0 1 {name=l236 lab=VSS}
+T {CHOP UP-SHIFTER} 0 2000 0 0 0.4 0.4 {}
+T {NON-OVERLAPPING CHOP ENABLES} 1000 2000 0 0 0.4 0.4 {}
+T {CH_HB = NOR(LCH, CH_H) and CH_H = NOR(LCHN, CH_HB): each enable rises only after the other has fallen, so the sink and mirror exchange switches break before they make} 1000 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MLPC l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 1 {name=l400 lab=VDDD}
+C {lab_pin.sym} -20 2300 0 0 {name=l401 lab=CH}
+C {lab_pin.sym} 20 2330 0 1 {name=l402 lab=CHN}
+C {lab_pin.sym} 20 2300 0 1 {name=l403 lab=VDDD}
+T {as the SW up-shifter} 60 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2450 0 0 {name=MLNC l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2420 0 1 {name=l404 lab=CHN}
+C {lab_pin.sym} -20 2450 0 0 {name=l405 lab=CH}
+C {lab_pin.sym} 20 2480 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 20 2450 0 1 {name=l407 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2450 0 0 {name=MNDC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2420 0 1 {name=l408 lab=LCHN}
+C {lab_pin.sym} 280 2450 0 0 {name=l409 lab=CH}
+C {lab_pin.sym} 320 2480 0 1 {name=l410 lab=VSS}
+C {lab_pin.sym} 320 2450 0 1 {name=l411 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2450 0 0 {name=MNUC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2420 0 1 {name=l412 lab=LCH}
+C {lab_pin.sym} 580 2450 0 0 {name=l413 lab=CHN}
+C {lab_pin.sym} 620 2480 0 1 {name=l414 lab=VSS}
+C {lab_pin.sym} 620 2450 0 1 {name=l415 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2300 0 0 {name=MPDC l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2270 0 1 {name=l416 lab=VDDA}
+C {lab_pin.sym} 280 2300 0 0 {name=l417 lab=LCH}
+C {lab_pin.sym} 320 2330 0 1 {name=l418 lab=LCHN}
+C {lab_pin.sym} 320 2300 0 1 {name=l419 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2300 0 0 {name=MPUC l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 1 {name=l420 lab=VDDA}
+C {lab_pin.sym} 580 2300 0 0 {name=l421 lab=LCHN}
+C {lab_pin.sym} 620 2330 0 1 {name=l422 lab=LCH}
+C {lab_pin.sym} 620 2300 0 1 {name=l423 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2300 0 0 {name=MPN01 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2270 0 1 {name=l424 lab=VDDA}
+C {lab_pin.sym} 980 2300 0 0 {name=l425 lab=LCH}
+C {lab_pin.sym} 1020 2330 0 1 {name=l426 lab=XN0}
+C {lab_pin.sym} 1020 2300 0 1 {name=l427 lab=VDDA}
+T {two in series, so 1.5 times the driver PMOS; the load is four switch gates and one inverter} 1060 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2450 0 0 {name=MPN02 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2420 0 1 {name=l428 lab=XN0}
+C {lab_pin.sym} 980 2450 0 0 {name=l429 lab=CH_H}
+C {lab_pin.sym} 1020 2480 0 1 {name=l430 lab=CH_HB}
+C {lab_pin.sym} 1020 2450 0 1 {name=l431 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2600 0 0 {name=MNN01 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2570 0 1 {name=l432 lab=CH_HB}
+C {lab_pin.sym} 980 2600 0 0 {name=l433 lab=LCH}
+C {lab_pin.sym} 1020 2630 0 1 {name=l434 lab=VSS}
+C {lab_pin.sym} 1020 2600 0 1 {name=l435 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2750 0 0 {name=MNN02 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2720 0 1 {name=l436 lab=CH_HB}
+C {lab_pin.sym} 980 2750 0 0 {name=l437 lab=CH_H}
+C {lab_pin.sym} 1020 2780 0 1 {name=l438 lab=VSS}
+C {lab_pin.sym} 1020 2750 0 1 {name=l439 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2300 0 0 {name=MPN11 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2270 0 1 {name=l440 lab=VDDA}
+C {lab_pin.sym} 1380 2300 0 0 {name=l441 lab=LCHN}
+C {lab_pin.sym} 1420 2330 0 1 {name=l442 lab=XN1}
+C {lab_pin.sym} 1420 2300 0 1 {name=l443 lab=VDDA}
+T {as the CH_HB gate} 1460 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2450 0 0 {name=MPN12 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2420 0 1 {name=l444 lab=XN1}
+C {lab_pin.sym} 1380 2450 0 0 {name=l445 lab=CH_HB}
+C {lab_pin.sym} 1420 2480 0 1 {name=l446 lab=CH_H}
+C {lab_pin.sym} 1420 2450 0 1 {name=l447 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2600 0 0 {name=MNN11 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2570 0 1 {name=l448 lab=CH_H}
+C {lab_pin.sym} 1380 2600 0 0 {name=l449 lab=LCHN}
+C {lab_pin.sym} 1420 2630 0 1 {name=l450 lab=VSS}
+C {lab_pin.sym} 1420 2600 0 1 {name=l451 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2750 0 0 {name=MNN12 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2720 0 1 {name=l452 lab=CH_H}
+C {lab_pin.sym} 1380 2750 0 0 {name=l453 lab=CH_HB}
+C {lab_pin.sym} 1420 2780 0 1 {name=l454 lab=VSS}
+C {lab_pin.sym} 1420 2750 0 1 {name=l455 lab=VSS}

@@ -6,6 +6,8 @@ S {}
 E {}
 T {FOLLOWERS} 0 -200 0 0 0.4 0.4 {}
 T {SINKS} 0 200 0 0 0.4 0.4 {}
+T {SINK EXCHANGE} 1200 200 0 0 0.4 0.4 {}
+T {CH_HB and CH_H never overlap, so the two follower sources are never joined} 1200 240 0 0 0.2 0.2 {}
 T {SWITCHED-CAPACITOR RESISTORS} 0 600 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=GA}
 C {ipin.sym} -400 -60 0 0 {name=p2 lab=GB}
@@ -16,7 +18,9 @@ C {ipin.sym} -400 100 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -400 140 0 0 {name=p7 lab=PH1A}
 C {ipin.sym} -400 180 0 0 {name=p8 lab=PH1B}
 C {ipin.sym} -400 220 0 0 {name=p9 lab=PH2}
-C {iopin.sym} -400 260 0 0 {name=p10 lab=VSS}
+C {ipin.sym} -400 260 0 0 {name=p11 lab=CH_H}
+C {ipin.sym} -400 300 0 0 {name=p12 lab=CH_HB}
+C {iopin.sym} -400 340 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MA l=1.5u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=DA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GA}
@@ -30,13 +34,13 @@ C {lab_pin.sym} 620 30 0 1 {name=l7 lab=SB}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
 T {equal to MA; 30 um2 keeps the common-mode Vgs sigma near 1 mV} 660 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MSA l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l9 lab=SA}
+C {lab_pin.sym} 20 370 0 1 {name=l9 lab=NSA}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=VBN}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
 T {1 uA in strong inversion; 100 um2 for 0.3% current sigma} 60 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MSB l=25u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l13 lab=SB}
+C {lab_pin.sym} 620 370 0 1 {name=l13 lab=NSB}
 C {lab_pin.sym} 580 400 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 620 430 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l16 lab=VSS}
@@ -73,3 +77,27 @@ C {sg13g2_pr/cap_cmim.sym} 900 950 0 0 {name=CDB model=cap_cmim w=8.1u l=8.1u m=
 C {lab_pin.sym} 900 920 0 1 {name=l35 lab=CB}
 C {lab_pin.sym} 900 980 0 1 {name=l36 lab=VSS}
 T {equal to CDA} 940 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MXAA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l100 lab=NSA}
+C {lab_pin.sym} 1180 400 0 0 {name=l101 lab=CH_HB}
+C {lab_pin.sym} 1220 430 0 1 {name=l102 lab=SA}
+C {lab_pin.sym} 1220 400 0 1 {name=l103 lab=VSS}
+T {small: its junctions carry the source swing at each exchange, and 1 uA drops under 10 mV} 1260 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MXAB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l104 lab=NSA}
+C {lab_pin.sym} 1580 400 0 0 {name=l105 lab=CH_H}
+C {lab_pin.sym} 1620 430 0 1 {name=l106 lab=SB}
+C {lab_pin.sym} 1620 400 0 1 {name=l107 lab=VSS}
+T {as MXAA} 1660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 700 0 0 {name=MXBB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 1 {name=l108 lab=NSB}
+C {lab_pin.sym} 1180 700 0 0 {name=l109 lab=CH_HB}
+C {lab_pin.sym} 1220 730 0 1 {name=l110 lab=SB}
+C {lab_pin.sym} 1220 700 0 1 {name=l111 lab=VSS}
+T {as MXAA} 1260 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=MXBA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 1 {name=l112 lab=NSB}
+C {lab_pin.sym} 1580 700 0 0 {name=l113 lab=CH_H}
+C {lab_pin.sym} 1620 730 0 1 {name=l114 lab=SA}
+C {lab_pin.sym} 1620 700 0 1 {name=l115 lab=VSS}
+T {as MXAA} 1660 640 0 0 0.2 0.2 {}

@@ -1,0 +1,32 @@
+from pathlib import Path
+
+from column_run import (BLANK, CYCLE, START_EDGE, conversion_deck, environment, integrator_settling,
+                        report, run_deck)
+from pigsac import read_raw
+
+N = 128
+STEP = 0.2  # comparator-input move of one reference cycle at 1 V, from the integrator sizing
+# Zero differential draws the full-scale charge on both sides; 0.8 V gates the reference the longest.
+VDIFFS = (0.0, 0.8)
+# The start blank, the first quarter, the chop window and eight cycles of the second quarter
+STOP = START_EDGE + (2 * BLANK + N // 4 + 8) * CYCLE
+
+
+def main():
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    worst = 0.0
+    for vdiff in VDIFFS:
+        name = f"settle_{vdiff:.1f}"
+        text = conversion_deck(vdiff, N, tstop=STOP).replace("write conversion.raw", f"write {name}.raw")
+        run_deck(text, name)
+        waves = read_raw(Path(env["SIGNOFF_DIR"]) / f"{name}.raw")
+        move, cycles = integrator_settling(waves, vdd, START_EDGE, STOP)
+        report(f"settling_{int(round(vdiff * 1000))}mv_fraction", move / STEP)
+        report(f"cycles_{int(round(vdiff * 1000))}mv", cycles)
+        worst = max(worst, move / STEP)
+    report("settling_fraction", worst)
+
+
+if __name__ == "__main__":
+    main()
