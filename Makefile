@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SEED ?= 1
 
 .PHONY: all netlists typ testmode corners mc test pytest signoff pending clean
-all: netlists rtl
+all: netlists rtl layout
 
 include rtl/rtl.mk
 include layout/layout.mk

@@ -55,6 +55,18 @@ def swap_hold(waves, vdd, vddd):
     return float(sample(time, vc, [before])[0]), float(sample(time, vc, [after])[0])
 
 
+def window_tails(waves, vdd, start, stop):
+    """Largest move of P2 - P1 between the end of each frozen window and the next PH1."""
+    time = waves.time
+    closes = falling_edges(time, waves["xcolumn.frz_h"], vdd / 2)
+    closes = closes[(closes > start) & (closes < stop)]
+    if closes.size != 3:
+        raise RuntimeError(f"expected three frozen windows, found {closes.size}")
+    state = waves["xcolumn.p2"] - waves["xcolumn.p1"]
+    moves = sample(time, state, closes + 49e-9) - sample(time, state, closes + 1e-9)
+    return float(abs(moves).max())
+
+
 def hold_sharing(waves, vdd, vddd):
     """Fraction of the held difference lost when the follower gates change hold capacitors at the swap."""
     time = waves.time
@@ -83,6 +95,8 @@ def main():
     move, cycles = integrator_settling(waves, vdd, start, result.done_time)
     report("settling_cycles", cycles)
     report("settling_fraction", move / STEP)
+
+    report("window_tail_fraction", window_tails(waves, vdd, start, stop) / STEP)
 
     vc_before, vc_after = swap_hold(waves, vdd, vddd)
     report("swap_vc_before_mv", vc_before * 1e3)

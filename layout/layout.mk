@@ -1,5 +1,5 @@
 LAYOUT_BUILD := build/layout
-LAYOUT_CELLS := swap vi_pair comparator
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout

@@ -1,0 +1,246 @@
+load vi_pair
+# Magic's empty start cell, which writeall cannot name
+cellname delete (UNNAMED)
+
+# HELPERS
+# Coordinates in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# square via centred on x y
+proc via {layer x y {size 0.2}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# device centred on x y
+proc place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
+# horizontal metal3 track
+proc track {x1 x2 y {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Named pin, because the device generator calls Magic's own port command.
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+# DEVICES
+set follower [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 1.5 nf 1 m 1]
+set sink [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 25 nf 1 m 1]
+set exchange [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.5 l 0.45 nf 1 m 1]
+set charge [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.6 l 0.45 nf 1 m 1]
+set dump [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.9 l 0.45 nf 1 m 1]
+set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 8.1 l 4.05]
+
+# mirror axis at x = 0, A left
+# ring outer edge and width
+set edge 8.6
+set ring 0.5
+
+# FOLLOWERS
+# Each follower is two 10 um halves in parallel, in an ABBA row.
+set followers_y 28.4
+place $follower MA_1 -6 $followers_y
+place $follower MB_1 -2 $followers_y
+place $follower MB_2 2 $followers_y h
+place $follower MA_2 6 $followers_y h
+
+# drains and sources across the row
+set da_y [expr {$followers_y + 3.0}]
+set db_y [expr {$followers_y + 1.5}]
+set sb_y [expr {$followers_y - 1.5}]
+set sa_y [expr {$followers_y - 3.0}]
+track -$edge $edge $da_y
+track -$edge $edge $db_y
+track -7.3 7.3 $sb_y
+track -7.3 7.3 $sa_y
+foreach {x y} [list -6.94 $da_y 6.94 $da_y -2.94 $db_y 2.94 $db_y \
+        -5.06 $sa_y 5.06 $sa_y -1.06 $sb_y 1.06 $sb_y] {
+    via via2 $x $y
+}
+
+# gates
+set ga_y [expr {$followers_y + 6.1}]
+set gb_y [expr {$followers_y + 7.0}]
+track -$edge $edge $ga_y
+track -$edge $edge $gb_y
+foreach {x y} [list -6 $ga_y 6 $ga_y -2 $gb_y 2 $gb_y] {
+    rect metal2 [expr {$x - 0.15}] [expr {$followers_y + 5.1}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    via via2 $x $y
+}
+
+# SWITCHES
+# One mirrored row: M2A M1A MXAA MXBA | MXAB MXBB M1B M2B
+set switches_y 19.0
+place $dump M2A -7 $switches_y
+place $charge M1A -5 $switches_y
+place $exchange MXAA -3 $switches_y
+place $exchange MXBA -1 $switches_y
+place $exchange MXAB 1 $switches_y h
+place $exchange MXBB 3 $switches_y h
+place $charge M1B 5 $switches_y h
+place $dump M2B 7 $switches_y h
+
+# gate tracks
+set ph1_y [expr {$switches_y + 1.0}]
+set ch_y [expr {$switches_y + 1.8}]
+set chb_y [expr {$switches_y + 2.6}]
+set ph2_y [expr {$switches_y + 3.4}]
+track -$edge -4.7 $ph1_y
+track 4.7 $edge $ph1_y
+track -$edge $edge $ch_y
+track -$edge $edge $chb_y
+track -$edge $edge $ph2_y
+# Gate stubs are no wider than the gate pad, which sits 0.20 from the drain and source metal2.
+foreach {x w y} [list -5 0.6 $ph1_y 5 0.6 $ph1_y -1 0.5 $ch_y 1 0.5 $ch_y \
+        -3 0.5 $chb_y 3 0.5 $chb_y -7 0.9 $ph2_y 7 0.9 $ph2_y] {
+    set pad [expr {$w / 2.0 + 0.075}]
+    rect metal2 [expr {$x - 0.115}] [expr {$switches_y + $pad + 0.1}] [expr {$x + 0.115}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    via via2 $x $y
+    # lower pad grown to the minimum metal2 area
+    rect metal2 [expr {$x - 0.115}] [expr {$switches_y - $pad - 0.7}] [expr {$x + 0.115}] [expr {$switches_y - $pad}]
+}
+
+# drain and source tracks
+set local_y [expr {$switches_y - 1.0}]
+set nsa_y [expr {$switches_y - 1.8}]
+set nsb_y [expr {$switches_y - 2.6}]
+set vb_y [expr {$switches_y - 3.4}]
+# CA, SA, SB and CB share one track
+track -6.7 -5.3 $local_y
+track -4.7 -1.3 $local_y
+track 1.3 4.7 $local_y
+track 5.3 6.7 $local_y
+track -3.8 0.7 $nsa_y
+track -0.7 3.8 $nsb_y
+track -$edge $edge $vb_y
+# Stubs step 0.13 outward from the strips, clear of the lower gate pad.
+foreach {x side y} [list -7.415 -1 $vb_y -6.585 1 $local_y -5.415 -1 $local_y -4.585 1 $local_y \
+        -3.415 -1 $nsa_y -2.585 1 $local_y -1.415 -1 $local_y -0.585 1 $nsb_y \
+        0.585 -1 $nsa_y 1.415 1 $local_y 2.585 -1 $local_y 3.415 1 $nsb_y \
+        4.585 -1 $local_y 5.415 1 $local_y 6.585 -1 $local_y 7.415 1 $vb_y] {
+    set stub_x [expr {$x + $side * 0.13}]
+    rect metal2 [expr {$stub_x - 0.15}] [expr {$y - 0.2}] [expr {$stub_x + 0.15}] [expr {$switches_y + 0.1}]
+    via via2 $stub_x $y
+}
+
+# SINKS
+# Each sink is two 2 um halves in parallel, in an ABBA row, drains up.
+set sinks_y 0.0
+place $sink MSA_1 -6 $sinks_y 90
+place $sink MSB_1 -2 $sinks_y 90
+place $sink MSB_2 2 $sinks_y 90
+place $sink MSA_2 6 $sinks_y 90
+
+# drains
+set sink_nsa_y [expr {$sinks_y + 13.6}]
+set sink_nsb_y [expr {$sinks_y + 14.4}]
+track -6.3 6.3 $sink_nsa_y
+track -2.3 2.3 $sink_nsb_y
+foreach {x y} [list -6 $sink_nsa_y 6 $sink_nsa_y -2 $sink_nsb_y 2 $sink_nsb_y] {
+    rect metal2 [expr {$x - 0.15}] [expr {$sinks_y + 12.6}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    via via2 $x $y
+}
+
+# gates
+track -$edge 7.6 $sinks_y 0.5
+foreach x {-6 -2 2 6} {
+    via via2 [expr {$x - 1.22}] $sinks_y
+    via via2 [expr {$x + 1.22}] $sinks_y
+}
+
+# sources
+set vss_y [expr {$sinks_y - 12.69}]
+track -$edge $edge $vss_y 0.5
+foreach x {-6 -2 2 6} {
+    via via2 $x $vss_y
+}
+
+# TRUNKS
+# metal4 down, metal3 across
+foreach {x y1 y2} [list -4 $sa_y $local_y 4 $sb_y $local_y \
+        -1 $nsa_y $sink_nsa_y 1 $nsb_y $sink_nsb_y] {
+    rect metal4 [expr {$x - 0.3}] [expr {$y2 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
+    via via3 $x $y1
+    via via3 $x $y2
+}
+
+# CAPACITORS
+# Each capacitor is two 8.1 x 4.05 um halves in parallel, ABBA down a column over the sinks.
+# The halves keep the area; their longer edge adds about 0.6 fF to each side alike.
+set plate_pitch 5.85
+set column_bottom [expr {$vss_y - 0.26}]
+set cda_2_y [expr {$column_bottom + 2.625}]
+set cdb_2_y [expr {$cda_2_y + $plate_pitch}]
+set cdb_1_y [expr {$cdb_2_y + $plate_pitch}]
+set cda_1_y [expr {$cdb_1_y + $plate_pitch}]
+place $capacitor CDA_1 0 $cda_1_y
+place $capacitor CDB_1 0 $cdb_1_y
+place $capacitor CDB_2 0 $cdb_2_y
+place $capacitor CDA_2 0 $cda_2_y
+
+# bottom plates
+# One metal5 sheet, down over the source track
+rect metal5 -4.65 $column_bottom 4.65 [expr {$cda_1_y + 2.625}]
+foreach x {-3.8 -0.8 0.8 3.8} {
+    rect metal4 [expr {$x - 0.3}] [expr {$vss_y - 0.25}] [expr {$x + 0.3}] [expr {$vss_y + 0.25}]
+    via via3 $x $vss_y
+    via via4 $x $vss_y
+}
+
+# top plates
+# Metal6 leaves each top plate sideways, A to the left and B to the right, to a metal5 landing.
+foreach {x y} [list -6 $cda_1_y -6 $cda_2_y 6 $cdb_1_y 6 $cdb_2_y] {
+    set inner [expr {$x > 0 ? 3.0 : -3.0}]
+    set outer [expr {$x > 0 ? 6.9 : -6.9}]
+    rect metal6 [expr {min($inner, $outer)}] [expr {$y - 0.9}] [expr {max($inner, $outer)}] [expr {$y + 0.9}]
+    rect metal5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    via via5 $x $y 0.62
+    via via4 $x $y
+}
+# trunks up to the switches
+foreach {x y} [list -6 $cda_2_y 6 $cdb_2_y] {
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$local_y + 0.3}]
+    via via3 $x $local_y
+}
+
+# SUBSTRATE RING
+set top [expr {$gb_y + 1.1}]
+set bottom [expr {$vss_y - 1.2}]
+foreach {x1 y1 x2 y2} [list -$edge $bottom $edge [expr {$bottom + $ring}] \
+        -$edge [expr {$top - $ring}] $edge $top \
+        -$edge $bottom [expr {-$edge + $ring}] $top \
+        [expr {$edge - $ring}] $bottom $edge $top] {
+    rect hvpsd $x1 $y1 $x2 $y2
+    rect hvpsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+# ring to the source track
+foreach x [list [expr {-$edge + 0.25}] [expr {$edge - 0.25}]] {
+    via via1 $x $vss_y
+    rect metal2 [expr {$x - 0.2}] [expr {$vss_y - 0.2}] [expr {$x + 0.2}] [expr {$vss_y + 0.2}]
+    via via2 $x $vss_y
+}
+
+# PORTS
+# track ends on the left edge
+foreach {name y} [list GA $ga_y GB $gb_y DA $da_y DB $db_y VB $vb_y VBN $sinks_y \
+        PH1A $ph1_y PH2 $ph2_y CH_H $ch_y CH_HB $chb_y VSS $vss_y] {
+    pin $name metal3 -$edge [expr {$y - 0.2}] [expr {-$edge + 0.4}] [expr {$y + 0.2}]
+}
+pin PH1B metal3 [expr {$edge - 0.4}] [expr {$ph1_y - 0.2}] $edge [expr {$ph1_y + 0.2}]
+
+select top cell
+writeall force
+quit -noprompt
