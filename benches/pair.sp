@@ -30,9 +30,9 @@ rph2 ph2source ph2 100
 
 * SINK EXCHANGE
 * The sinks change sides halfway, inside PH2, with both enables low for 2 ns.
-vchb chbsource 0 pwl(0 0 50n {vdd} {exchange} {vdd} {exchange + 1n} 0) r=0
+vchb chbsource 0 pwl(0 0 50n {vdd} {exchange} {vdd} {exchange + 1n} 0)
 rchb chbsource ch_hb 100
-vch chsource 0 pwl(0 0 {exchange + 3n} 0 {exchange + 4n} {vdd}) r=0
+vch chsource 0 pwl(0 0 {exchange + 3n} 0 {exchange + 4n} {vdd})
 rch chsource ch_h 100
 
 * PAIR
