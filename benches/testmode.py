@@ -46,13 +46,25 @@ def mirror_device(netlist):
 
 
 def forced_netlist(netlist, shift):
-    """The netlist with the threshold of follower MA raised by shift, through a source in series with its gate."""
+    """The netlist with the threshold of follower A raised by shift, through a source in series with its gate.
+
+    Follower A is every device of vi_pair with its gate on GA and a terminal on DA, so that a drawn
+    follower split into parts is shifted whole.
+    """
     match = subcircuit(netlist, "vi_pair")
-    body, found = re.subn(r"^(xma \S+ )(\S+)( .*)$", rf"\1forced_gate\3\nvforced \2 forced_gate {shift:.6g}",
-                          match.group(0), flags=re.MULTILINE | re.IGNORECASE)
-    if found != 1:
-        raise BenchError("no single device MA in the vi_pair netlist")
-    return netlist[:match.start()] + body + netlist[match.end():]
+    lines = match.group(0).split("\n")
+    found = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 4 and fields[0][0] in "xXmM" and fields[2].lower() == "ga" \
+                and "da" in (fields[1].lower(), fields[3].lower()):
+            fields[2] = "forced_gate"
+            lines[index] = " ".join(fields)
+            found += 1
+    if not found:
+        raise BenchError("no follower with its gate on GA and a terminal on DA in the vi_pair netlist")
+    lines.insert(-1, f"vforced GA forced_gate {shift:.6g}")
+    return netlist[:match.start()] + "\n".join(lines) + netlist[match.end():]
 
 
 def nominal_header(header):

@@ -331,13 +331,6 @@ C {lab_pin.sym} 4120 970 0 1 {name=l229 lab=P1}
 C {lab_pin.sym} 4080 1000 0 0 {name=l230 lab=E1B}
 C {lab_pin.sym} 4120 1030 0 1 {name=l231 lab=DB}
 C {lab_pin.sym} 4120 1000 0 1 {name=l232 lab=VDDA}
-T {ESTIMATED WIRE LOADS} 2900 1300 0 0 0.4 0.4 {}
-C {capa.sym} 2900 1500 0 0 {name=CWGA value=5f m=1}
-C {lab_pin.sym} 2900 1470 0 1 {name=l233 lab=GA}
-C {lab_pin.sym} 2900 1530 0 1 {name=l234 lab=VSS}
-C {capa.sym} 3100 1500 0 0 {name=CWGB value=5f m=1}
-C {lab_pin.sym} 3100 1470 0 1 {name=l235 lab=GB}
-C {lab_pin.sym} 3100 1530 0 1 {name=l236 lab=VSS}
 T {CHOP UP-SHIFTER} 0 2000 0 0 0.4 0.4 {}
 T {NON-OVERLAPPING CHOP ENABLES} 1000 2000 0 0 0.4 0.4 {}
 T {CH_HB = NOR(LCH, CH_H) and CH_H = NOR(LCHN, CH_HB): each enable rises only after the other has fallen, so the sink and mirror exchange switches break before they make} 1000 2040 0 0 0.2 0.2 {}

@@ -1,0 +1,121 @@
+PIGSAC swap, path exchange across a frozen swap window
+* The swap is the cell under test; the follower pair, feedback, comparator and bias are schematics.
+* The integrator state is set to +0.5 and then -0.5 of a 200 mV reference step, and the swap
+* window of the sequencer follows: FRZ high from 1050 ns to 1250 ns, SW rising at 1100 ns.
+.param state = 0.1
+.param vrep = 1.3
+.param iref = 40u
+.param vreset = 2.3
+.param vsignal = 1.8
+
+.include $ROOT/build/xschem/vi_pair.spice
+.include $ROOT/build/xschem/feedback.spice
+.include $ROOT/build/xschem/comparator.spice
+.include $ROOT/spice/pigsac_bias.spice
+
+* SUPPLIES
+* The run starts from zero with uic and the supplies ramp up in 50 ns, as in the column deck.
+vdda vdda 0 pwl(0 0 50n {vdd})
+vddd vddd 0 pwl(0 0 50n {vddd})
+vbias vbias 0 pwl(0 0 50n {vdd})
+
+* BIAS
+vrep vrep 0 {vrep}
+iref vbias vbn {iref}
+xbias vbias 0 vrep vb vbn pigsac_bias
+
+* HELD LEVELS
+* The sample-and-hold's 4 pF capacitors, charged by bench switches that open at 600 ns.
+xchr vr 0 cap_cmim w=51.6u l=51.6u m=1
+xchs vs 0 cap_cmim w=51.6u l=51.6u m=1
+vsetr setr 0 {vreset}
+vsets sets 0 {vsignal}
+srelease_r setr vr release 0 benchswitch
+srelease_s sets vs release 0 benchswitch
+
+* INTEGRATOR STATE
+* A bench switch holds P2 at P1 + state until 600 ns, then leaves C_INT with that charge.
+vstate pstate p1 {state}
+srelease_p pstate p2 release 0 benchswitch
+vrelease release 0 pwl(0 1 600n 1 601n 0)
+.model benchswitch sw vt=0.5 vh=0 ron=100 roff=1e12
+
+* CLOCKS
+* PH2 runs as in the column. PH1 pulses only inside the window, where FRZ must keep PH1A and
+* PH1B off; before it PH1 stays low, so that no SC charge moves the set state.
+vph1 ph1source 0 pwl(0 0 1101n 0 1102n {vdd} 1146n {vdd} 1147n 0 1201n 0 1202n {vdd} 1246n {vdd} 1247n 0)
+rph1 ph1source ph1 100
+vph2 ph2source 0 pulse(0 {vdd} 51n 1n 1n 44n 100n)
+rph2 ph2source ph2 100
+
+* CONTROLS
+* FRZ moves on falling CLK edges, SW on the rising edge between them; CHOP stays high through
+* a swap blank and INT_RST stays low outside test mode.
+vfrz frzsource 0 pwl(0 0 1050n 0 1051n {vddd} 1250n {vddd} 1251n 0)
+rfrz frzsource frz 100
+vsw swsource 0 pwl(0 0 1100n 0 1101n {vddd})
+rsw swsource sw 100
+vch chsource 0 pwl(0 0 50n {vddd})
+rch chsource ch 100
+vir irsource 0 0
+rir irsource ir 100
+
+* COLUMN AROUND THE SWAP
+xswap vr vs ga gb da db p1 p2 sw ir frz sw_h sw_hb ir_h ir_hb frz_h vdda vddd 0 ch ch_h ch_hb swap
+xpair ga gb da db vb vbn ph1a ph1b ph2 ch_h ch_hb 0 vi_pair
+xfeedback da db p1 p2 qb sw_h sw_hb frz_h ir_h ir_hb ph1 ph1a ph1b vdda ch_h ch_hb 0 feedback
+xcomparator p1 p2 ph2 q qb q_l vbn vdda vddd 0 comparator
+
+.tran 0.1n 1.3u 0 0.5n uic
+
+.control
+set num_threads=1
+save p1 p2 ga gb vr vs ph1a ph1b
+* The comparator's kickback moves the floating plate within each cycle, so the state is read at
+* one phase on both sides: just before FRZ rises and just before it falls, each 1 ns ahead of a
+* PH2 decision. The gates are read after the window.
+* Each measure starts from an impossible value, because a failed one keeps its old value.
+let failed = 0
+let step_fraction = 0
+let gate_error_mv = 0
+foreach state 0.1 -0.1
+  alterparam state = $state
+  reset
+  run
+  let state_diff = v(p2) - v(p1)
+  let error_a = v(ga) - v(vs)
+  let error_b = v(gb) - v(vr)
+  let before = 1e9
+  let after = 1e9
+  let gate_a = 1e9
+  let gate_b = 1e9
+  let drive_a = 1e9
+  let drive_b = 1e9
+  meas tran before find state_diff at=1049.5n
+  meas tran after find state_diff at=1249.5n
+  meas tran gate_a find error_a at=1295n
+  meas tran gate_b find error_b at=1295n
+  meas tran drive_a max v(ph1a) from=1050n to=1250n
+  meas tran drive_b max v(ph1b) from=1050n to=1250n
+  if (before > 1e8) | (after > 1e8) | (gate_a > 1e8) | (gate_b > 1e8) | (drive_a > 1e8) | (drive_b > 1e8)
+    let failed = 1
+  else
+    let change = abs(after - before) / 0.2
+    let gate_worst = 1000 * max(abs(gate_a), abs(gate_b))
+    echo "state $state: P2-P1 $&before V before, $&after V after; GA-VS $&gate_a V, GB-VR $&gate_b V; PH1A peak $&drive_a V, PH1B peak $&drive_b V"
+    if change > step_fraction
+      let step_fraction = change
+    end
+    if gate_worst > gate_error_mv
+      let gate_error_mv = gate_worst
+    end
+  end
+end
+if failed = 1
+  echo "exchange: a measure failed"
+else
+  echo "step_fraction = $&step_fraction"
+  echo "gate_error_mv = $&gate_error_mv"
+end
+.endc
+.end
