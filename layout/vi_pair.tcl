@@ -28,6 +28,22 @@ proc track {x1 x2 y {width 0.4}} {
     rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
+# Two tracks that exchange rows at x = xc: the first runs low to the left and high to the right
+# through a metal2 jog, the second the other way under a metal4 bridge.
+proc twist {x1 x2 xc y1 y2} {
+    track $x1 [expr {$xc + 0.2}] $y1
+    track [expr {$xc - 0.2}] $x2 $y2
+    rect metal2 [expr {$xc - 0.15}] [expr {$y1 - 0.2}] [expr {$xc + 0.15}] [expr {$y2 + 0.2}]
+    via via2 $xc $y1
+    via via2 $xc $y2
+    track $x1 [expr {$xc - 0.7}] $y2
+    track [expr {$xc + 0.7}] $x2 $y1
+    rect metal4 [expr {$xc - 1.2}] [expr {$y1 - 0.3}] [expr {$xc + 1.2}] [expr {$y1 + 0.3}]
+    rect metal4 [expr {$xc - 1.2}] [expr {$y1 - 0.3}] [expr {$xc - 0.6}] [expr {$y2 + 0.3}]
+    via via3 [expr {$xc - 0.9}] $y2
+    via via3 [expr {$xc + 0.9}] $y1
+}
+
 # Named pin, because the device generator calls Magic's own port command.
 proc pin {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -43,38 +59,41 @@ set dump [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.9 l 0.45 nf 1 m 1]
 set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 8.1 l 4.05]
 
 # mirror axis at x = 0, A left
+set sinks_y 0.0
 # ring outer edge and width
 set edge 8.6
 set ring 0.5
 
 # FOLLOWERS
 # Each follower is two 10 um halves in parallel, in an ABBA row.
+# The B halves are turned so that sources face sources and drains face drains.
 set followers_y 28.4
 place $follower MA_1 -6 $followers_y
-place $follower MB_1 -2 $followers_y
-place $follower MB_2 2 $followers_y h
+place $follower MB_1 -2 $followers_y h
+place $follower MB_2 2 $followers_y
 place $follower MA_2 6 $followers_y h
 
-# drains and sources across the row
+# drains across the row, sources along its foot
 set da_y [expr {$followers_y + 3.0}]
 set db_y [expr {$followers_y + 1.5}]
-set sb_y [expr {$followers_y - 1.5}]
-set sa_y [expr {$followers_y - 3.0}]
-track -$edge $edge $da_y
-track -$edge $edge $db_y
-track -7.3 7.3 $sb_y
-track -7.3 7.3 $sa_y
-foreach {x y} [list -6.94 $da_y 6.94 $da_y -2.94 $db_y 2.94 $db_y \
-        -5.06 $sa_y 5.06 $sa_y -1.06 $sb_y 1.06 $sb_y] {
+set s_low [expr {$followers_y - 4.4}]
+set s_high [expr {$followers_y - 3.0}]
+track -$edge 7.14 $da_y
+track -$edge 7.14 $db_y
+# SB spans less and takes the row nearer the switch clocks
+track -5.26 5.26 $s_high
+track -3.14 4.2 $s_low
+foreach {x y} [list -6.94 $da_y 6.94 $da_y -1.06 $db_y 1.06 $db_y \
+        -5.06 $s_high 5.06 $s_high -2.94 $s_low 2.94 $s_low] {
     via via2 $x $y
 }
 
 # gates
-set ga_y [expr {$followers_y + 6.1}]
-set gb_y [expr {$followers_y + 7.0}]
-track -$edge $edge $ga_y
-track -$edge $edge $gb_y
-foreach {x y} [list -6 $ga_y 6 $ga_y -2 $gb_y 2 $gb_y] {
+set g_low [expr {$followers_y + 6.1}]
+set g_high [expr {$followers_y + 7.0}]
+# GA low on the left, GB low on the right
+twist -$edge $edge 0 $g_low $g_high
+foreach {x y} [list -6 $g_low 6 $g_high -2 $g_high 2 $g_low] {
     rect metal2 [expr {$x - 0.15}] [expr {$followers_y + 5.1}] [expr {$x + 0.15}] [expr {$y + 0.2}]
     via via2 $x $y
 }
@@ -114,21 +133,20 @@ foreach {x w y} [list -5 0.6 $ph1_y 5 0.6 $ph1_y -1 0.5 $ch_y 1 0.5 $ch_y \
 
 # drain and source tracks
 set local_y [expr {$switches_y - 1.0}]
-set nsa_y [expr {$switches_y - 1.8}]
-set nsb_y [expr {$switches_y - 2.6}]
-set vb_y [expr {$switches_y - 3.4}]
+set vb_y [expr {$switches_y - 2.4}]
+# The chop switches reach the sink drain tracks straight down.
+set sink_nsa_y [expr {$sinks_y + 14.4}]
+set sink_nsb_y [expr {$sinks_y + 13.6}]
 # CA, SA, SB and CB share one track
 track -6.7 -5.3 $local_y
 track -4.7 -1.3 $local_y
 track 1.3 4.7 $local_y
 track 5.3 6.7 $local_y
-track -3.8 0.7 $nsa_y
-track -0.7 3.8 $nsb_y
 track -$edge $edge $vb_y
 # Stubs step 0.13 outward from the strips, clear of the lower gate pad.
 foreach {x side y} [list -7.415 -1 $vb_y -6.585 1 $local_y -5.415 -1 $local_y -4.585 1 $local_y \
-        -3.415 -1 $nsa_y -2.585 1 $local_y -1.415 -1 $local_y -0.585 1 $nsb_y \
-        0.585 -1 $nsa_y 1.415 1 $local_y 2.585 -1 $local_y 3.415 1 $nsb_y \
+        -3.415 -1 $sink_nsa_y -2.585 1 $local_y -1.415 -1 $local_y -0.585 1 $sink_nsb_y \
+        0.585 -1 $sink_nsa_y 1.415 1 $local_y 2.585 -1 $local_y 3.415 1 $sink_nsb_y \
         4.585 -1 $local_y 5.415 1 $local_y 6.585 -1 $local_y 7.415 1 $vb_y] {
     set stub_x [expr {$x + $side * 0.13}]
     rect metal2 [expr {$stub_x - 0.15}] [expr {$y - 0.2}] [expr {$stub_x + 0.15}] [expr {$switches_y + 0.1}]
@@ -137,17 +155,14 @@ foreach {x side y} [list -7.415 -1 $vb_y -6.585 1 $local_y -5.415 -1 $local_y -4
 
 # SINKS
 # Each sink is two 2 um halves in parallel, in an ABBA row, drains up.
-set sinks_y 0.0
 place $sink MSA_1 -6 $sinks_y 90
 place $sink MSB_1 -2 $sinks_y 90
 place $sink MSB_2 2 $sinks_y 90
 place $sink MSA_2 6 $sinks_y 90
 
-# drains
-set sink_nsa_y [expr {$sinks_y + 13.6}]
-set sink_nsb_y [expr {$sinks_y + 14.4}]
+# drains, both tracks across the row
 track -6.3 6.3 $sink_nsa_y
-track -2.3 2.3 $sink_nsb_y
+track -6.3 6.3 $sink_nsb_y
 foreach {x y} [list -6 $sink_nsa_y 6 $sink_nsa_y -2 $sink_nsb_y 2 $sink_nsb_y] {
     rect metal2 [expr {$x - 0.15}] [expr {$sinks_y + 12.6}] [expr {$x + 0.15}] [expr {$y + 0.2}]
     via via2 $x $y
@@ -169,11 +184,10 @@ foreach x {-6 -2 2 6} {
 
 # TRUNKS
 # metal4 down, metal3 across
-foreach {x y1 y2} [list -4 $sa_y $local_y 4 $sb_y $local_y \
-        -1 $nsa_y $sink_nsa_y 1 $nsb_y $sink_nsb_y] {
-    rect metal4 [expr {$x - 0.3}] [expr {$y2 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
-    via via3 $x $y1
-    via via3 $x $y2
+foreach {x y} [list -4 $s_high 4 $s_low] {
+    rect metal4 [expr {$x - 0.2}] [expr {$local_y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via3 $x $y
+    via via3 $x $local_y
 }
 
 # CAPACITORS
@@ -183,7 +197,8 @@ set plate_pitch 5.85
 set column_bottom [expr {$vss_y - 0.26}]
 set cda_2_y [expr {$column_bottom + 2.625}]
 set cdb_2_y [expr {$cda_2_y + $plate_pitch}]
-set cdb_1_y [expr {$cdb_2_y + $plate_pitch}]
+# B halves 0.5 um further apart, to trim the join below; both centroids move alike
+set cdb_1_y [expr {$cdb_2_y + $plate_pitch + 0.5}]
 set cda_1_y [expr {$cdb_1_y + $plate_pitch}]
 place $capacitor CDA_1 0 $cda_1_y
 place $capacitor CDB_1 0 $cdb_1_y
@@ -209,14 +224,17 @@ foreach {x y} [list -6 $cda_1_y -6 $cda_2_y 6 $cdb_1_y 6 $cdb_2_y] {
     via via5 $x $y 0.62
     via via4 $x $y
 }
-# trunks up to the switches
-foreach {x y} [list -6 $cda_2_y 6 $cdb_2_y] {
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$local_y + 0.3}]
+# The B halves are joined in metal6 across their gap. Without the join the A top plates, at the
+# ends of the column, extract about 0.4 fF more to VSS than the B ones.
+rect metal6 -3.0 $cdb_2_y 3.0 $cdb_1_y
+# trunks up to the switches, both from the lowest landing
+foreach x {-6 6} {
+    rect metal4 [expr {$x - 0.3}] [expr {$cda_2_y - 0.3}] [expr {$x + 0.3}] [expr {$local_y + 0.3}]
     via via3 $x $local_y
 }
 
 # SUBSTRATE RING
-set top [expr {$gb_y + 1.1}]
+set top [expr {$g_high + 1.1}]
 set bottom [expr {$vss_y - 1.2}]
 foreach {x1 y1 x2 y2} [list -$edge $bottom $edge [expr {$bottom + $ring}] \
         -$edge [expr {$top - $ring}] $edge $top \
@@ -226,6 +244,8 @@ foreach {x1 y1 x2 y2} [list -$edge $bottom $edge [expr {$bottom + $ring}] \
     rect hvpsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
     rect metal1 $x1 $y1 $x2 $y2
 }
+# a strip between the facing B drains, as the ring is beside the A drains
+rect metal1 -0.25 [expr {$followers_y - 5.2}] 0.25 $top
 # ring to the source track
 foreach x [list [expr {-$edge + 0.25}] [expr {$edge - 0.25}]] {
     via via1 $x $vss_y
@@ -235,7 +255,7 @@ foreach x [list [expr {-$edge + 0.25}] [expr {$edge - 0.25}]] {
 
 # PORTS
 # track ends on the left edge
-foreach {name y} [list GA $ga_y GB $gb_y DA $da_y DB $db_y VB $vb_y VBN $sinks_y \
+foreach {name y} [list GA $g_low GB $g_high DA $da_y DB $db_y VB $vb_y VBN $sinks_y \
         PH1A $ph1_y PH2 $ph2_y CH_H $ch_y CH_HB $chb_y VSS $vss_y] {
     pin $name metal3 -$edge [expr {$y - 0.2}] [expr {-$edge + 0.4}] [expr {$y + 0.2}]
 }
