@@ -54,7 +54,7 @@ proc pin {name layer x1 y1 x2 y2} {
 set follower [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 1.5 nf 1 m 1]
 set sink [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 25 nf 1 m 1]
 set exchange [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.5 l 0.45 nf 1 m 1]
-set charge [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.6 l 0.45 nf 1 m 1]
+set charge [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.45 l 0.45 nf 1 m 1]
 set dump [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.9 l 0.45 nf 1 m 1]
 set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 8.1 l 4.05]
 

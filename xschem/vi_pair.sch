@@ -45,23 +45,23 @@ C {lab_pin.sym} 580 400 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 620 430 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l16 lab=VSS}
 T {equal to MSA} 660 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M1A l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M1A l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=SA}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=PH1A}
 C {lab_pin.sym} 20 830 0 1 {name=l19 lab=CA}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
-T {a few kOhm at 1.7 V, tau under 1 ns with C_D; small for low injection} 60 740 0 0 0.2 0.2 {}
+T {a few kOhm at 1.7 V, tau near 1 ns with C_D; half the width of M2A, so that with the drawn wiring their turn-off charges on C_D cancel (fitted constant -0.04 fC against 0.35 fC at 0.6 um, extracted)} 60 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=M2A l=0.45u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l21 lab=CA}
 C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=PH2}
 C {lab_pin.sym} 20 1130 0 1 {name=l23 lab=VB}
 C {lab_pin.sym} 20 1100 0 1 {name=l24 lab=VSS}
-T {1.5 x M1A: its turn-off charge on C_D cancels that of M1A} 60 1040 0 0 0.2 0.2 {}
+T {2 x M1A: its turn-off charge on C_D cancels that of M1A and the clock coupling of the drawn wiring} 60 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 950 0 0 {name=CDA model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 920 0 1 {name=l25 lab=CA}
 C {lab_pin.sym} 300 980 0 1 {name=l26 lab=VSS}
 T {100 fF: 1 uA full scale at 1 V and 10 MHz} 340 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=M1B l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=M1B l=0.45u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l27 lab=SB}
 C {lab_pin.sym} 580 800 0 0 {name=l28 lab=PH1B}
 C {lab_pin.sym} 620 830 0 1 {name=l29 lab=CB}
