@@ -14,6 +14,12 @@ PIGSAC column, one conversion of a held pixel
 * The bridges hold the cell delays, so the model itself adds only 1 ps
 .model pigsac_seq_model d_cosim simulation="$ROOT/build/rtl/pigsac_seq_cosim.so" delay=1p
 
+* COLUMN
+* First instance, so that the follower pair takes the first mismatch draws of the run (see pair.sp).
+xcolumn vdda vddd 0 pix shr shs vped ph1 ph2 clk vb vbn rst_n start test nsel0 nsel1
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10
++ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c1_9 c1_10 done pigsac_column
+
 * SUPPLIES
 * The run starts from zero with uic and the supplies ramp up in 50 ns, because the operating point
 * of the latches does not converge.
@@ -63,11 +69,6 @@ vnsel0 nsel0source 0 {(nsel == 1) * vddd}
 rnsel0 nsel0source nsel0 100
 vnsel1 nsel1source 0 {(nsel >= 2) * vddd}
 rnsel1 nsel1source nsel1 100
-
-* COLUMN
-xcolumn vdda vddd 0 pix shr shs vped ph1 ph2 clk vb vbn rst_n start test nsel0 nsel1
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10
-+ c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c1_9 c1_10 done pigsac_column
 
 .tran 5n 16.6u uic
 

@@ -7,6 +7,10 @@ PIGSAC follower pair, DC offset on mirror-device loads
 .param exchange = 2.45u
 .param stop = 4.4u
 
+* PAIR
+* First instance, as in the conversion deck, so that both runs of one seed draw the same mismatch for it.
+xpair ga gb da db vb vbn ph1 ph1 ph2 ch_h ch_hb 0 vi_pair
+
 * SUPPLIES
 vdda vdda 0 pwl(0 0 50n {vdd})
 vbias vbias 0 pwl(0 0 50n {vdd})
@@ -34,9 +38,6 @@ vchb chbsource 0 pwl(0 0 50n {vdd} {exchange} {vdd} {exchange + 1n} 0)
 rchb chbsource ch_hb 100
 vch chsource 0 pwl(0 0 {exchange + 3n} 0 {exchange + 4n} {vdd})
 rch chsource ch_h 100
-
-* PAIR
-xpair ga gb da db vb vbn ph1 ph1 ph2 ch_h ch_hb 0 vi_pair
 
 * DRAIN LOADS
 * Diode-connected copies of the mirror device, each read through a 0 V source.

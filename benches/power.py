@@ -1,8 +1,9 @@
 import re
+import sys
 
 import numpy as np
 
-from column_run import BenchError, ROOT, START_EDGE, convert, environment, report, run_deck
+from column_run import BenchError, ROOT, START_EDGE, TimestepError, convert, environment, report, run_once
 from pigsac import levels, rising_edges, sample
 
 VDIFF = 0.5
@@ -10,6 +11,9 @@ N = 128
 SEQUENCER_DECK = ROOT / "benches" / "seq_power.sp"
 # The column bench takes its start at the 3.5 us edge, the sequencer deck at the 300 ns edge
 SHIFT = 3.2e-6
+# A run whose time step collapses is repeated once at the tighter tolerance.
+SEQUENCER_RELTOL = "reltol=1e-4"
+FALLBACK_RELTOL = "reltol=5e-5"
 
 
 def column_power(waves, done_time, vdd, vddd):
@@ -41,7 +45,13 @@ def sequencer_power(stimulus):
     body = body.replace(".include build/rtl/", f".include {ROOT}/build/rtl/")
     body = body.replace(".include seq_stimulus.inc", stimulus)
     deck = f"{title}\n.include {env['SIGNOFF_HEADER']}\n{body}"
-    output, _ = run_deck(deck, "sequencer")
+    if SEQUENCER_RELTOL not in deck:
+        raise BenchError(f"the sequencer deck has no '{SEQUENCER_RELTOL}' option")
+    try:
+        output, _ = run_once(deck, "sequencer")
+    except TimestepError as error:
+        print(f"sequencer: {error}; repeated with '{FALLBACK_RELTOL}'", file=sys.stderr)
+        output, _ = run_once(deck.replace(SEQUENCER_RELTOL, FALLBACK_RELTOL), "sequencer_retry")
     figures = dict(re.findall(r"^(seq_power_uw|seq_count) = (\S+)$", output, flags=re.MULTILINE))
     if set(figures) != {"seq_power_uw", "seq_count"}:
         raise BenchError("the sequencer deck printed no seq_power_uw or seq_count")

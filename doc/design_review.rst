@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work, and a second set of cases was read from the plan later. We keep each finding here with the run that covers it. Figures are from the schematic. "CI" means the ``signoff run`` of ``make test`` on a clean clone (commit d2bcacb, whose circuits and benches this revision keeps), and a named ``signoff sim`` command is a hand run of one bench with signoff's corner header. Findings R11 to R18, which came with the chop, are not built yet and stand in signoff/pending under ``chop`` and ``settling``.
+The plan was reviewed before design work, a second set of cases was read from the plan later, and a third round (R11 to R18) came from the first transistor column and its waveforms. We keep each finding here with the run that covers it. R1 to R10 and S1 to S4 quote the CI run of the unchopped column (the ``signoff run`` of ``make test`` on a clean clone of commit d2bcacb, schematic). R11 to R18 quote the chopped column, with swap, vi_pair and comparator simulated from their drawn layouts where it says "drawn". A named ``signoff sim`` command is a hand run of one bench with signoff's corner header.
 
 .. list-table::
    :header-rows: 1
@@ -52,12 +52,12 @@ The plan was reviewed before design work, and a second set of cases was read fro
      - power pending: 19.2 uW of VDDA from the column in CI, 13.4 uW from the stdcell sequencer in a hand run, whose run stopped in CI. CI time in the README
    * - S1 test mode judged against the whole path
      - risks testmode_error
-     - the reference is the follower Vgs difference of the column's own devices; mirror and sink terms are not yet in the budget, and the chop is the fix
-     - still open, testmode rows pending
+     - the reference is the DC-bench offset of the follower pair alone (R18), and the chop removes mirror and sinks from the estimate (R11)
+     - testmode rows, see R11
    * - S2 no DRC, LVS or extracted run
      - blocks the drawn core
-     - kind analog configurations with the layout
-     - not built yet, pending under ``layout``
+     - swap, vi_pair and comparator drawn in Magic, each with a kind analog configuration, and simulated from their layouts in the column
+     - DRC 0 and LVS match on all three (``signoff run signoff/BLOCK.toml``); pair_settling 8.3 to 11 and decision 2.8 to 7.0 ns met at every corner; swap_hold missed at fast (R17)
    * - S3 INT_RST and FREEZE moved in PH1
      - risks the offset
      - both change on the falling CLK edge
@@ -66,3 +66,35 @@ The plan was reviewed before design work, and a second set of cases was read fro
      - risks later conversions
      - SWAP returns at DONE
      - second_conversion and swap_idle rows met in CI: two successive conversions both read 77, and SWAP is low while the second frame samples
+   * - R11 mirror and sink mismatch in test mode
+     - blocks testmode_error
+     - mirror drains and sinks exchanged at N/4 and 3N/4 in frozen, blanked windows (CHOP from the sequencer, non-overlapping CH_H and CH_HB from the swap)
+     - testmode rows over 40 samples at typical and slow in CI. Before CI, ``signoff sim signoff/column.toml testmode --corner typ --samples 8 --seed 3`` (schematic) held all eight seeds, worst error 0.93 count, pair offsets -0.65 to +0.12 count
+   * - R12 mirror slower than the cycle
+     - risks typ_count, swap_hold, model_agreement
+     - mirror cut to 42 um2 (ratio-error sigma 0.59% in a 60-sample Monte Carlo run of the two devices); settling figure printed by the typ bench and held by the settle bench at slow and cold
+     - settling row: 11.6% at slow against 2% (``signoff sim signoff/column.toml settle --corner slow``, schematic), pending after three attempts (doc/failures/integrator_settling.rst). The in-flight charge lands within the frozen windows: window_tail_fraction 0.007 of a step (typ bench, drawn)
+   * - R13 typ read 78
+     - blocks typ_count
+     - PH1 and PH2 switch widths balance their turn-off charge on C_D, first on the schematic (0.6 um and 0.9 um) and again on the drawn pair (0.45 um and 0.9 um, fitted constant -0.04 fC)
+     - typ_count is 77 on the schematic (typ bench, ``--schematic``) and 78 on the drawn core (typ bench), pending with its attempts in doc/failures/count_on_drawn_core.rst
+   * - R14 second-order mirror term
+     - risks model_offset
+     - ratio-error sigma held to 0.6% or less (0.59% measured)
+     - waits for the model, which carries e, the sink error and the chop
+   * - R15 dead swap passes test mode
+     - risks the test-mode rows
+     - swap_exchange on the drawn swap, and the forced-offset rows on a copy of the column with the threshold of follower A raised by three counts
+     - swap_exchange met at every corner on the drawn swap (0.0004 to 0.0018 mV, ``signoff run signoff/swap.toml``). forced_offset_error and forced_offset_sign met at typical: pair bench -3.00 count, estimate -2.5 (``signoff sim signoff/column.toml forced --corner typ``, schematic)
+   * - R16 hold-gate charge sharing in test mode
+     - risks testmode_error
+     - 4 pF hold capacitors; the term stands in the test-mode budget
+     - hold_shared_fraction 2.17% on the drawn core (typ bench), 0.14 count at dark (doc/testmode_budget.rst)
+   * - R17 swap_hold depended on the state at N/2
+     - risks swap_hold
+     - the swap's own row sets the state to +0.5 and -0.5 step before the window
+     - swap_hold on the drawn swap: 0.093 at typical, 0.077 slow, 0.113 fast, 0.075 cold (``signoff run signoff/swap.toml``), fast pending
+   * - R18 pair bench with ideal drain sources and the follower gm
+     - risks testmode_error
+     - drains on diode-connected copies of the mirror device through 0 V sources, sinks exchanged halfway, transconductance from a 2 mV gate step
+     - the pair bench reads 0.84 uS (typ), and recovers the forced 23.4 mV as -3.00 count (forced bench, schematic)
