@@ -9,22 +9,20 @@
 .include seq_stimulus.inc
 
 * Loose vntol and abstol with a shunt and 0.1 fF on every node, because stdcell transients on this kit
-* stop with a timestep too small at CLK edges. Without the capacitance the run stopped at 3.0 to 3.4 us.
-* At reltol 1e-3 the solver stepped 0.4 to 0.8 ns across the clock edge and the flip-flops changed
-* state on falling edges, so reltol stays at 1e-4.
-.options method=gear reltol=1e-4 vntol=5e-5 abstol=1e-11 rshunt=1e11 cshunt=1e-16
+* stop with a timestep too small at CLK edges. At reltol 1e-3 the solver stepped 0.4 to 0.8 ns across
+* the clock edge and the flip-flops changed state on falling edges, so reltol stays at 1e-4.
+.options method=gear reltol=1e-4 vntol=5e-5 abstol=1e-11 rshunt=1e11 cshunt=1e-16 klu
 
 * SUPPLY
 VDDD vddd 0 {vddd}
 
 * CONTROLS
-VCLK clk_source 0 PULSE(0 {vddd} 0 1n 1n 49n 100n)
-VRST rst_source 0 PWL(0 0 120n 0 121n {vddd})
-VSTART start_source 0 PWL(0 0 230n 0 231n {vddd})
-RCLK clk_source clk_pin 100
-RRST rst_source rst_n 100
-RSTART start_source start 100
-RQL q_l q_l_in 100
+* The sources drive the pins directly, without series resistors, which made sub-picosecond nodes
+* on a few fF of gate.
+VCLK clk_pin 0 PULSE(0 {vddd} 0 1n 1n 49n 100n)
+VRST rst_n 0 PWL(0 0 120n 0 121n {vddd})
+VSTART start 0 PWL(0 0 230n 0 231n {vddd})
+VQLPIN q_l q_l_in 0
 VTEST test 0 0
 VNSEL0 nsel0 0 0
 VNSEL1 nsel1 0 0

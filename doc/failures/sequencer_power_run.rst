@@ -19,4 +19,8 @@ Attempts
 3. In both CI runs on clean clones (commits 9ee6fc6 and d2bcacb) the deck of attempt 2 stopped again with "timestep too small" at a rising CLK edge (2.4 us, node clk_pin), on the same stimulus. The collapse fell on the first step after the clock source's breakpoint.
 4. A smooth clock with no breakpoint (a tanh of a sine with 1 ns edges, no buffer, settings of attempt 1) stopped at 7.15 us, 0.65 us past a falling edge, on node clk (hand run). The breakpoint is therefore not the cause.
 
-The power row stays pending with 32.6 uW from the hand runs (19.1 uW VDDA and 13.4 uW sequencer).
+5. With the chop the sequencer has one more output and 136 cycles a conversion. The deck of attempt 2 with the clock, reset, start and Q_L pins driven straight from their sources (no 100 Ohm resistors) completed with the decisions of a typical column run: 13.96 uW and a count of 77, in 2970 s on one thread while the machine was shared. The same deck on the default stimulus of tests/cases stopped at 11.76 us on node xclkbuf.net1, inside the clock buffer.
+6. 1 fF instead of 0.1 fF on every node, without the clock buffer, stopped at 4.9 us (node xseq.n39). Trapezoidal integration stopped at 0.95 us (xclkbuf.net1). Gear of order 1 ran at a tenth of the speed and was stopped.
+7. The collapse therefore moves with the stimulus and the settings rather than sitting at one node. The power bench now runs the deck of attempt 5 and, on a collapsed step, repeats it once at reltol 5e-5, with 75 minutes for the whole bench.
+
+Whether the power row gets its figure in CI depends on that repeat. The last figures are 19.2 uW VDDA from the column before the chop (CI at d2bcacb) and 13.96 uW from the sequencer (attempt 5, hand run).
