@@ -69,7 +69,7 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R11 mirror and sink mismatch in test mode
      - blocks testmode_error
      - mirror drains and sinks exchanged at N/4 and 3N/4 in frozen, blanked windows (CHOP from the sequencer, non-overlapping CH_H and CH_HB from the swap)
-     - testmode rows over 40 samples at typical and slow in CI. Before CI, ``signoff sim signoff/column.toml testmode --corner typ --samples 8 --seed 3`` (schematic) held all eight seeds, worst error 0.93 count, pair offsets -0.65 to +0.12 count
+     - testmode rows over 40 samples at typical and slow in CI. Before CI, ``signoff sim signoff/column.toml testmode --corner typ --samples 8 --seed 3`` (drawn core, commit ed7652d) held all eight seeds with errors of 0.12 to 0.37 count; the chop leaves 0.007 count of a mirror and a sink each off by twice their sigma (doc/testmode_budget.rst)
    * - R12 mirror slower than the cycle
      - risks typ_count, swap_hold, model_agreement
      - mirror cut to 42 um2 (ratio-error sigma 0.59% in a 60-sample Monte Carlo run of the two devices); settling figure printed by the typ bench and held by the settle bench at slow and cold
@@ -89,7 +89,7 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R16 hold-gate charge sharing in test mode
      - risks testmode_error
      - 4 pF hold capacitors; the term stands in the test-mode budget
-     - hold_shared_fraction 2.17% on the drawn core (typ bench), 0.14 count at dark (doc/testmode_budget.rst)
+     - hold_shared_fraction 2.17% on the drawn core (typ bench); the estimate sits 0.145 count above the pair offset over eight seeds (doc/testmode_budget.rst)
    * - R17 swap_hold depended on the state at N/2
      - risks swap_hold
      - the swap's own row sets the state to +0.5 and -0.5 step before the window
@@ -97,4 +97,4 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R18 pair bench with ideal drain sources and the follower gm
      - risks testmode_error
      - drains on diode-connected copies of the mirror device through 0 V sources, sinks exchanged halfway, transconductance from a 2 mV gate step
-     - the pair bench reads 0.84 uS (typ), and recovers the forced 23.4 mV as -3.00 count (forced bench, schematic)
+     - the pair bench reads 0.84 uS (typ), and recovers the forced 23.4 mV as -3.00 count (forced bench, schematic). The pair is the first instance of both the pair deck and the conversion, so that both runs of a seed draw the same mismatch for it; over eight seeds the continuous estimate then follows the pair offset within 0.015 count about a 0.145 count mean
