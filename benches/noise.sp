@@ -18,7 +18,7 @@ vgate ga 0 dc 2.2 ac 1
 vgateb gb 0 dc 2.2
 vph1 ph1 0 {vdd}
 vph2 ph2 0 0
-xpair ga gb vdda vdda vb vbn ph1 0 ph2 0 vi_pair
+xpair ga gb vdda vdda vb vbn ph1 0 ph2 0 vdda 0 vi_pair
 
 .noise v(xpair.sa) vgate dec 20 1 1g
 
