@@ -22,6 +22,11 @@ def main():
         run_deck(text, name)
         waves = read_raw(Path(env["SIGNOFF_DIR"]) / f"{name}.raw")
         move, cycles = integrator_settling(waves, vdd, START_EDGE, STOP)
+        inside = (waves.time > START_EDGE) & (waves.time < STOP)
+        # Before the swap P1 is on DA and P2 on DB, so these are the follower drain-source voltages.
+        headroom = min((waves["xcolumn.p1"] - waves["xcolumn.xpair.sa"])[inside].min(),
+                       (waves["xcolumn.p2"] - waves["xcolumn.xpair.sb"])[inside].min())
+        report(f"headroom_{int(round(vdiff * 1000))}mv_v", float(headroom))
         report(f"settling_{int(round(vdiff * 1000))}mv_fraction", move / STEP)
         report(f"cycles_{int(round(vdiff * 1000))}mv", cycles)
         worst = max(worst, move / STEP)
