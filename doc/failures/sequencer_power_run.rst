@@ -23,4 +23,6 @@ Attempts
 6. 1 fF instead of 0.1 fF on every node, without the clock buffer, stopped at 4.9 us (node xseq.n39). Trapezoidal integration stopped at 0.95 us (xclkbuf.net1). Gear of order 1 ran at a tenth of the speed and was stopped.
 7. The collapse therefore moves with the stimulus and the settings rather than sitting at one node. The power bench now runs the deck of attempt 5 and, on a collapsed step, repeats it once at reltol 5e-5, with 75 minutes for the whole bench.
 
-Whether the power row gets its figure in CI depends on that repeat. The last figures are 19.2 uW VDDA from the column before the chop (CI at d2bcacb) and 13.96 uW from the sequencer (attempt 5, hand run).
+8. On the decisions of the drawn column (`signoff sim signoff/column.toml power --corner typ` at commit 3ebe0fd) the deck of attempt 5 stopped at 10.5 us and its repeat at reltol 5e-5 at 0.86 us, both on node xclkbuf.net1 inside the clock buffer. The column part of the same run gave 23.57 uW from VDDA.
+
+The collapse sits in the stdcell transistor models at a clock edge and has not been mended, so the power row stays pending. The last figures are 23.57 uW VDDA from the chopped column on the drawn core (attempt 8) and 13.96 uW from the sequencer (attempt 5), 37.5 uW in all against 50.
