@@ -69,15 +69,15 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R11 mirror and sink mismatch in test mode
      - blocks testmode_error
      - mirror drains and sinks exchanged at N/4 and 3N/4 in frozen, blanked windows (CHOP from the sequencer, non-overlapping CH_H and CH_HB from the swap)
-     - testmode rows over 40 samples at typical and slow in CI. Before CI, ``signoff sim signoff/column.toml testmode --corner typ --samples 8 --seed 3`` (drawn core, commit ed7652d) held all eight seeds with errors of 0.12 to 0.37 count; the chop leaves 0.007 count of a mirror and a sink each off by twice their sigma (doc/testmode_budget.rst)
+     - testmode_error and testmode_sign met over 40 seeds at typical and 40 at slow in CI at commit 0181623 (drawn): worst error 0.39 and 0.49 count, no sign error, pair offsets -0.78 to +0.81 count. Before CI, ``signoff sim signoff/column.toml testmode --corner typ --samples 8 --seed 3`` (drawn core, commit ed7652d) held all eight seeds with errors of 0.12 to 0.37 count; the chop leaves 0.007 count of a mirror and a sink each off by twice their sigma (doc/testmode_budget.rst)
    * - R12 mirror slower than the cycle
      - risks typ_count, swap_hold, model_agreement
      - mirror cut to 42 um2 (ratio-error sigma 0.59% in a 60-sample Monte Carlo run of the two devices); settling figure printed by the typ bench and held by the settle bench at slow and cold
-     - settling row: 11.6% at slow against 2% (``signoff sim signoff/column.toml settle --corner slow``, schematic), pending after three attempts (doc/failures/integrator_settling.rst). The in-flight charge lands within the frozen windows: window_tail_fraction 0.007 of a step (typ bench, drawn)
+     - settling row: 12.2% at slow and 7.6% at cold against 2% in CI at commit 0181623 (drawn), 11.6% at slow on the schematic; pending after three attempts (doc/failures/integrator_settling.rst). The in-flight charge lands within the frozen windows: window_tail_fraction 0.007 of a step (typ bench in CI)
    * - R13 typ read 78
      - blocks typ_count
      - PH1 and PH2 switch widths balance their turn-off charge on C_D, first on the schematic (0.6 um and 0.9 um) and again on the drawn pair (0.45 um and 0.9 um, fitted constant -0.04 fC)
-     - typ_count is 77 on the schematic (typ bench, ``--schematic``) and 78 on the drawn core (typ bench), pending with its attempts in doc/failures/count_on_drawn_core.rst
+     - typ_count is 77 on the schematic (typ bench, ``--schematic``) and 78 on the drawn core (CI at commit 0181623), pending with its attempts in doc/failures/count_on_drawn_core.rst
    * - R14 second-order mirror term
      - risks model_offset
      - ratio-error sigma held to 0.6% or less (0.59% measured)
@@ -85,7 +85,7 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R15 dead swap passes test mode
      - risks the test-mode rows
      - swap_exchange on the drawn swap, and the forced-offset rows on a copy of the column with the threshold of follower A raised by three counts
-     - swap_exchange met at every corner on the drawn swap (0.0004 to 0.0018 mV, ``signoff run signoff/swap.toml``). forced_offset_error and forced_offset_sign met at typical: pair bench -3.00 count, estimate -2.5 (``signoff sim signoff/column.toml forced --corner typ``, schematic)
+     - swap_exchange met at every corner on the drawn swap (0.0004 to 0.0018 mV, ``signoff run signoff/swap.toml``). forced_offset_error and forced_offset_sign met at typical in CI (drawn): pair bench -2.99 count, estimate -3
    * - R16 hold-gate charge sharing in test mode
      - risks testmode_error
      - 4 pF hold capacitors; the term stands in the test-mode budget

@@ -28,23 +28,34 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads. Nothing is drawn yet, and the model is not built yet. "CI" is the `signoff run` of `make test` on a clean clone of commit d2bcacb, whose circuits and benches this revision keeps.
+"CI" is the `signoff run` of `make test` on a clean clone of commit 0181623. In it swap, vi_pair and comparator are simulated from their extracted layouts ("drawn") and sample_hold and feedback from their schematics with estimated wire loads. The model is not built yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| count, 0.5 V below 2.2 V, N = 128, typical | 77 (38 + 39) | 76 to 77 | CI, typ bench |
-| counts at 0, 0.2, 0.4, 0.6, 0.8 V | 14, 40, 65, 90, 115 at typ, slow and cold; 14, 40, 65, 91, 116 at fast | | CI, sweep bench |
-| INL against the corner's end-point line | 0.75 LSB (typ, slow, cold), 0.5 LSB (fast) | 2 LSB typ, 3 LSB | CI, sweep bench |
-| gain error | -1.37% (typ, slow, cold), -0.39% (fast) | 15% | CI, sweep bench |
-| Vref,shift from the sweep's slope | 1.014 V (typ, slow, cold), 1.004 V (fast) | | CI, sweep bench |
-| comparator decision, 1 mV overdrive, slow | 3.87 ns | 20 ns | CI, comparator deck |
-| noise at N = 1024, estimate from .noise | 0.050 LSB | 0.5 LSB (stretch) | CI, noise deck |
-| count change over two successive conversions | 0 | 1 | CI, twice bench |
-| INT_RST and FREEZE edges to the nearest PH1 edge | 4.78 ns | 2 ns | CI, typ bench |
-| C_INT change across the swap window | 0.13 of a step | 0.05 | CI, typ bench, pending |
-| test-mode error, 40 samples at typ and slow | worst 4.31 count, 31 of 80 over 1 | 1 | CI, testmode bench, pending until the chop is built |
-| power, typical | 19.2 uW VDDA (CI) + 13.4 uW sequencer (hand run of the stdcell deck) | 50 uW | power bench; its sequencer run stopped in CI, pending |
-| t128, one N = 128 conversion | 86 s | | CI, typ bench, one ngspice thread |
-| CI time, 8 cores | 2160 s | 120 min | `bash .ci/run` on a clean clone with an empty HOME |
+| count, 0.5 V below 2.2 V, N = 128, typical | 78 (39 + 39), pending; 77 on the schematic | 76 to 77 | CI, typ bench, drawn; `signoff sim ... typ --schematic` |
+| counts at 0, 0.2, 0.4, 0.6, 0.8 V | 14, 40, 65, 90, 116 at typ and cold; 14, 40, 65, 90, 115 at slow; 14, 40, 65, 91, 116 at fast | | CI, sweep bench, drawn |
+| INL against the corner's end-point line | 0.5 LSB (typ, cold, fast), 0.75 LSB (slow) | 2 LSB typ, 3 LSB | CI, sweep bench, drawn |
+| gain error | -0.39% (typ, cold, fast), -1.37% (slow) | 15% | CI, sweep bench, drawn |
+| test-mode error, 40 seeds at typ and at slow | worst 0.39 count (typ), 0.49 count (slow), no sign error; pair offsets -0.78 to +0.81 count | 1 | CI, testmode bench, drawn |
+| forced follower offset of three counts | estimate -3, pair bench -2.99 | 1 | CI, forced bench, drawn |
+| comparator decision, 1 mV beyond the switching point of the same input history, slow | 6.96 ns | 20 ns | CI, comparator deck, drawn |
+| integrator settling after the latch edge | 7.9% (typ bench), 12.2% (slow), 7.6% (cold), pending | 2% | CI, typ and settle benches, drawn |
+| follower drain headroom under the PH1 peaks | 0.26 V (slow), 0.31 V (cold) | | CI, settle bench, drawn |
+| C_INT change across the swap window | 0.109 of a step, pending; 0.028 on the schematic | 0.05 | CI, typ bench, drawn |
+| hold charge shared at the swap | 2.16% | | CI, typ bench, drawn |
+| INT_RST and FREEZE edges to the nearest PH1 edge | 4.78 ns | 2 ns | CI, typ bench, drawn |
+| count change over two successive conversions | 0 (78 and 78) | 1 | CI, twice bench, drawn |
+| noise at N = 1024, estimate from .noise | 0.050 LSB | 0.5 LSB (stretch) | CI, noise deck, drawn pair |
+| power, typical | 23.57 uW VDDA (CI) + 13.96 uW sequencer (hand run of the stdcell deck), pending | 50 uW | CI, power bench; its sequencer run stops on a collapsed time step |
+| t128, one N = 128 conversion | 129 s | | CI, typ bench, one ngspice thread |
+| CI time, 8 cores | 3757 s (63 min) | 75 min | `bash .ci/run` on a clean clone with an empty HOME |
+
+| drawn block | area | DRC | LVS | row, worst corner | run |
+|---|---|---|---|---|---|
+| swap | 1380 um2 | 0 | match | swap_exchange 0.0018 mV (limit 2); swap_hold 0.113 at fast (limit 0.1), pending | CI, signoff/swap.toml |
+| vi_pair | 904 um2 | 0 | match | pair_settling T/tau 8.3 (limit 7 or more) | CI, signoff/vi_pair.toml |
+| comparator | 1439 um2 | 0 | match | decision 6.96 ns at slow (limit 20) | CI, signoff/comparator.toml |
+
+Layout pictures: doc/swap_layout.png, doc/vi_pair_layout.png, doc/comparator_layout.png. The corner crossings are in doc/crossings.rst and the test-mode error budget in doc/testmode_budget.rst.
 
 Everything that is not met or not built yet is listed in signoff/pending, with its best figure.
