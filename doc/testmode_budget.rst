@@ -35,4 +35,26 @@ We split the error into its terms with a continuous estimate. The integrator vol
 
 The eight seeds give errors of 0.12 to 0.37 count and no sign error. The sum of the measured terms is about 0.67 count, against the limit of 1.
 
+In CI at commit 0181623 (drawn core) the 40 seeds at typical and the 40 at slow held, worst error 0.39 and 0.49 count, with no sign error. Each sample runs on its own, so the ranks are taken from the CI output afterwards. The three largest pair offsets are the same seeds at both corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - pair offset, typ / slow (count)
+     - estimate, typ / slow
+     - error, typ / slow
+   * - 36
+     - +0.80 / +0.81
+     - +0.5 / +0.5
+     - 0.30 / 0.31
+   * - 24
+     - -0.78 / -0.78
+     - -0.5 / -0.5
+     - 0.28 / 0.28
+   * - 33
+     - +0.62 / +0.61
+     - +0.5 / +0.5
+     - 0.12 / 0.11
+
 The pair bench and the conversion are two ngspice runs. The kit draws each device's mismatch when its instance is expanded, in netlist order, so the follower pair is the first instance of the column and of the pair deck, and both draw the same values for it. Before that change the two runs of one seed drew different pairs, and the estimate did not follow the pair offset at all (eight seeds at commit a5e59d8, worst error 0.93 count).
