@@ -46,7 +46,7 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 | INT_RST and FREEZE edges to the nearest PH1 edge | 4.78 ns | 2 ns | CI, typ bench, drawn |
 | count change over two successive conversions | 0 (78 and 78) | 1 | CI, twice bench, drawn |
 | noise at N = 1024, estimate from .noise | 0.050 LSB | 0.5 LSB (stretch) | CI, noise deck, drawn pair |
-| power, typical | 23.57 uW VDDA (CI) + 13.96 uW sequencer (hand run of the stdcell deck), pending | 50 uW | CI, power bench; its sequencer run stops on a collapsed time step |
+| power, typical | 23.57 uW VDDA (CI) + 14.00 uW sequencer (hand run of the stdcell deck with a 1 ns step limit), pending | 50 uW | CI, power bench; its sequencer run stopped on a collapsed time step |
 | t128, one N = 128 conversion | 129 s | | CI, typ bench, one ngspice thread |
 | CI time, 8 cores | 3757 s (63 min) | 75 min | `bash .ci/run` on a clean clone with an empty HOME |
 
