@@ -18,6 +18,7 @@ START_EDGE = 3.5e-6
 CYCLE = 100e-9
 BLANK = 2
 BLANKS = 4
+STEP = 0.2  # comparator-input move of one reference cycle at 1 V, from the integrator sizing
 
 # The bench releases RST_N at 0.1 us
 RESET_RELEASE = 0.2e-6

@@ -1,11 +1,10 @@
 from pathlib import Path
 
-from column_run import (BLANK, CYCLE, START_EDGE, conversion_deck, environment, integrator_settling,
-                        report, run_deck)
+from column_run import (BLANK, CYCLE, START_EDGE, STEP, conversion_deck, environment,
+                        integrator_settling, report, run_deck)
 from pigsac import read_raw
 
 N = 128
-STEP = 0.2  # comparator-input move of one reference cycle at 1 V, from the integrator sizing
 # Zero differential draws the full-scale charge on both sides; 0.8 V gates the reference the longest.
 VDIFFS = (0.0, 0.8)
 # The start blank, the first quarter, the chop window and eight cycles of the second quarter

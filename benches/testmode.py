@@ -2,7 +2,7 @@ import argparse
 import re
 from pathlib import Path
 
-from column_run import ROOT, SOLVER, BenchError, convert, environment, report, run_deck
+from column_run import ROOT, BenchError, convert, environment, report, run_deck
 from pigsac import falling_edges, rising_edges, sample, sign_error, testmode_error
 
 N = 256

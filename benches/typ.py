@@ -1,11 +1,10 @@
 import numpy as np
 
-from column_run import convert, environment, integrator_settling, report
+from column_run import STEP, convert, environment, integrator_settling, report
 from pigsac import falling_edges, rising_edges, sample
 
 VDIFF = 0.5
 N = 128
-STEP = 0.2  # comparator-input move of one reference cycle at 1 V, from the integrator sizing
 START = 3.5e-6  # start edge of the conversion; power-up glitches come before it
 
 

@@ -3,7 +3,7 @@ Test-mode error budget
 
 In test mode the column converts a dark pixel at N = 256, resets C_INT at the swap, and reports C1 (first half) and C2 (second half). The estimate (C1 - C2)/2 is held to the pair offset from the follower-pair DC bench within 1 count of a 128-cycle half (testmode_error), and must not take the other sign when the pair offset exceeds 1 count (testmode_sign).
 
-We split the error into its terms with a continuous estimate. The integrator voltage just before each PH1, fitted against the decision of that cycle over each half, gives the fraction f at which the loop balances, and 64 (f1 - f2) is the estimate without the quantization of the two counts. All runs are typical, with swap, vi_pair and comparator drawn.
+We split the error into its terms with a continuous estimate. The integrator voltage just before each PH1, fitted against the decision of that cycle over each half, gives the fraction f at which the loop balances, and 64 (f1 - f2) is the estimate without the quantization of the two counts. All runs are typical, with swap, vi_pair and comparator simulated from their extracted layouts (the drawn core); sample_hold and feedback are schematics.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Typical count on the drawn core
 ===============================
 
-With the chop built, the schematic column reads 77 (39 + 38) in the typ bench. Once swap and vi_pair were simulated from their drawn layouts, the same conversion read 78 (39 + 39), above the 76 to 77 of typ_count.
+With the chop built, the schematic column reads 77 (39 + 38) in the typ bench. Once swap and vi_pair were simulated from their extracted layouts, the same conversion read 78 (39 + 39), above the 76 to 77 of typ_count, and it still does with the extracted comparator as well (CI at commit 0181623).
 
 Cause
 -----
@@ -21,7 +21,7 @@ The sink current of the drawn vi_pair is also 5.6% below the schematic's (two 2 
 Attempts
 --------
 
-All three on the drawn swap and vi_pair, typical, `signoff sim signoff/column.toml typ --corner typ` on a copy of the project:
+All three extracted, typical, ``signoff sim signoff/column.toml typ --corner typ``. Attempt 1 ran on commit 91afd84 (swap and vi_pair extracted), attempts 2 and 3 on copies of commit 620c537 (all three drawn cells extracted) with only the switch changed:
 
 1. As first drawn: balance 77.65, count 78.
 2. PH1 switches of 0.45 um (delta -0.04 fC): balance 77.36, count 78.
