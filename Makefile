@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SEED ?= 1
 
-.PHONY: all netlists typ testmode corners mc test pytest signoff pending clean
+.PHONY: all netlists typ testmode corners mc logic test pytest signoff pending clean
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -39,6 +39,9 @@ corners: all
 
 mc: all
 	signoff sim $(CONFIG) testmode --samples 40
+
+logic:
+	signoff sim $(CONFIG) logic
 
 # TESTS
 test: pytest
