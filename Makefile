@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SEED ?= 1
 
-.PHONY: all netlists typ testmode corners mc logic test pytest signoff pending clean
+.PHONY: all netlists typ testmode corners mc logic flow test pytest signoff pending clean
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -42,6 +42,10 @@ mc: all
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# PLACE AND ROUTE
+flow:
+	python3 benches/flow.py
 
 # TESTS
 test: pytest
