@@ -1,7 +1,7 @@
 PIGSAC swap, path exchange across a frozen swap window
 * The swap is the cell under test; the follower pair, feedback, comparator and bias are schematics.
 * The integrator state is set to +0.5 and then -0.5 of a 200 mV reference step, and the swap
-* window of the sequencer follows: FRZ high from 1050 ns to 1250 ns, SW rising at 1100 ns.
+* window of the sequencer follows: FRZ high from 1050 ns to 1250 ns, SW rising at 1150 ns.
 .param state = 0.1
 .param vrep = 1.3
 .param iref = 40u
@@ -49,11 +49,11 @@ vph2 ph2source 0 pulse(0 {vdd} 51n 1n 1n 44n 100n)
 rph2 ph2source ph2 100
 
 * CONTROLS
-* FRZ moves on falling CLK edges, SW on the rising edge between them; CHOP stays high through
-* a swap blank and INT_RST stays low outside test mode.
+* FRZ and SW move on falling CLK edges, SW on the one between the window's edges; CHOP stays
+* high through a swap blank and INT_RST stays low outside test mode.
 vfrz frzsource 0 pwl(0 0 1050n 0 1051n {vddd} 1250n {vddd} 1251n 0)
 rfrz frzsource frz 100
-vsw swsource 0 pwl(0 0 1100n 0 1101n {vddd})
+vsw swsource 0 pwl(0 0 1150n 0 1151n {vddd})
 rsw swsource sw 100
 vch chsource 0 pwl(0 0 50n {vddd})
 rch chsource ch 100

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work, a second set of cases was read from the plan later, and a third round (R11 to R18) came from the first transistor column and its waveforms. We keep each finding here with the run that covers it. R1 to R10 and S1 to S4 quote the CI run of the unchopped column (the ``signoff run`` of ``make test`` on a clean clone of commit d2bcacb, schematic). R11 to R18 quote the chopped column, with swap, vi_pair and comparator simulated from their drawn layouts where it says "drawn". A named ``signoff sim`` command is a hand run of one bench with signoff's corner header.
+The plan was reviewed before design work, a second set of cases was read from the plan later, and a third round (R11 to R18) came from the first transistor column and its waveforms. R19 came from the runs of the drawn swap. We keep each finding here with the run that covers it. R1 to R10 and S1 to S4 quote the CI run of the unchopped column (the ``signoff run`` of ``make test`` on a clean clone of commit d2bcacb, schematic). R11 to R18 quote the chopped column, with swap, vi_pair and comparator simulated from their drawn layouts where it says "drawn". A named ``signoff sim`` command is a hand run of one bench with signoff's corner header.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ The plan was reviewed before design work, a second set of cases was read from th
      - control_margin row met in CI, 4.77 ns
    * - S4 SWAP return
      - risks later conversions
-     - SWAP returns at DONE
+     - SWAP returns on the falling CLK edge after DONE rises
      - second_conversion and swap_idle rows met in CI: two successive conversions both read 77, and SWAP is low while the second frame samples
    * - R11 mirror and sink mismatch in test mode
      - blocks testmode_error
@@ -98,3 +98,7 @@ The plan was reviewed before design work, a second set of cases was read from th
      - risks testmode_error
      - drains on diode-connected copies of the mirror device through 0 V sources, sinks exchanged halfway, transconductance from a 2 mV gate step
      - the pair bench reads 0.84 uS (typ), and recovers the forced 23.4 mV as -3.00 count (forced bench, schematic). The pair is the first instance of both the pair deck and the conversion, so that both runs of a seed draw the same mismatch for it; over eight seeds the continuous estimate then follows the pair offset within 0.015 count about a 0.145 count mean
+   * - R19 exchange 5 ns after a decision (from the swap block's runs)
+     - blocks swap_hold of the swap block
+     - SWAP moves on the falling CLK edge inside the swap blank, 54 ns after the last decision, once the comparator's kick on the integrator plates has decayed; the logic bench's reference model follows
+     - swap_hold of the swap block 0.045 to 0.049 at the four corners on the extracted swap (``signoff sim signoff/swap.toml exchange``), against 0.113 at fast before; the column's row stays at 0.112 (doc/failures/swap_hold_drawn.rst)

@@ -56,7 +56,6 @@ module pigsac_seq (
       active     <= 1'b0;
       segment    <= '0;
       position   <= '0;
-      SWAP       <= 1'b0;
       DONE       <= 1'b0;
       COUNT      <= '0;
       C1         <= '0;
@@ -69,7 +68,6 @@ module pigsac_seq (
         active    <= 1'b1;
         segment   <= '0;
         position  <= '0;
-        SWAP      <= 1'b0;
         DONE      <= 1'b0;
         COUNT     <= '0;
       end else if (active) begin
@@ -90,31 +88,35 @@ module pigsac_seq (
             COUNT <= '0;
         end
 
-        if (swap_blank)
-          SWAP <= 1'b1;
-        else if (last_quarter & quarter_end)
-          SWAP <= 1'b0;
-
         DONE <= last_quarter & quarter_end;
       end
     end
   end
 
   // FALLING EDGE
-  // INT_RST, FREEZE and CHOP move only while PH1 is low, half a cycle after the state that sets them.
+  // INT_RST, FREEZE, CHOP and SWAP move only while PH1 is low, half a cycle after the state that sets them.
   // CHOP moves between the two rising edges of a blank: up at N/4, down at 3N/4. Every blank writes
   // segment[2] ^ segment[1], which keeps it high through the swap blank and low in the start blank.
+  // SWAP moves at the same point of the swap blank, half a cycle after the last decision: the
+  // comparator's kickback on the integrator plates has decayed by then, and an exchange earlier in
+  // the cycle left that kick on the other plate.
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       INT_RST <= 1'b1;
       FREEZE  <= 1'b0;
       CHOP    <= 1'b0;
+      SWAP    <= 1'b0;
     end else begin
       INT_RST <= ~active | start_blank | (swap_blank & test_mode);
       FREEZE  <= blank & ~start_blank;
 
       if (blank & blank_end)
         CHOP <= segment[2] ^ segment[1];
+
+      if (~active | start_blank)
+        SWAP <= 1'b0;
+      else if (swap_blank & blank_end)
+        SWAP <= 1'b1;
     end
   end
 

@@ -10,7 +10,18 @@ Cause
 - DB's own capacitance shares charge with the plate it is switched to, about 9 mV of a 100 mV state, which adds to the kick in the -0.5 step run.
 - In the conversion the follower sources also move by V_R - V_S when the gates are exchanged, and the charge of their nodes (junctions and about 6.5 fF of wiring on each source in the drawn pair) passes through the follower drains into the integrator. This is the larger part of the column's figure, and it grows with the signal.
 
+Attempts
+--------
+
+Block figures are from ``signoff sim signoff/swap.toml exchange`` (extracted swap unless said) and hand runs of its deck at fast on the schematic with one change each. Column figures are from the typ bench at typical on the drawn core, run by signoff or by hand on its netlist with one change.
+
+1. Pair wiring balanced (earlier): the column's figure went from 0.112 to 0.109.
+2. Where the block's figure comes from, on the schematic at fast (0.108): with the drain switches held in their first state it reads 0.008, with the gate switches held 0.113, and with no decision after 1000 ns 0.042. The drain exchange therefore carries it, and about 13 mV of it is the kick of the decision just before the exchange, which had not decayed yet when SW rose 5 ns after PH2 ended.
+3. Drain switches 0.35 um instead of 0.5 um: 0.109. Half-width dummy switches on P1 and P2: 0.105. DA and DB joined by two series PMOS while neither drain switch conducts: 0.082 in the block and 0.102 in the column. None of these was kept.
+4. SW moved to the falling CLK edge in the middle of the swap blank, 54 ns after the last decision, where the kick has decayed (the sequencer now moves SWAP with INT_RST, FREEZE and CHOP). The block row reads 0.045 to 0.049 at the four corners on the extracted swap (limit 0.1), so that row is met. The column's row is unchanged at 0.112, because there the larger part is the follower sources' charge at the exchange.
+5. In the column run of attempt 4 the source of the falling follower takes about 15 ns to discharge through its sink, and P2 - P1 climbs by 22 mV over that time. Delaying the drain switches behind two inverters (hand edit of the extracted swap) gave 0.114 with 0.45 um, 0.126 with 2 um and 0.089 with 4 um inverter lengths. The result hangs on where the delay falls within the 15 ns ramp, so it would not hold over corners, and it was not kept.
+
 Fix
 ---
 
-Not mended. The column's figure read 0.112 before the wiring of the pair was balanced (the source nets lost 0.1 to 0.8 fF in that step) and 0.109 in CI. A smaller follower drain and source (folded followers) and a comparator with less kickback are the remaining levers. Both rows stay in signoff/pending.
+The swap block's row is met by attempt 4. The column's row stays in signoff/pending at 0.112: its figure is the charge of the falling follower source (junctions, sink drain and about 6.5 fF of wiring in the drawn pair) passing through the drain into the integrator, which grows with the signal. Less source capacitance (folded followers with a shared source, the two source nets spaced apart instead of side by side) is the remaining lever.

@@ -106,7 +106,6 @@ module pigsac_seq_tb;
     if (closing == COUNTED && Q_L)
       model_count = model_count + 11'd1;
     if (closing == SWAP_BLANK) begin
-      model_swap = 1'b1;
       if (first_of_blank(model_cycle, model_length)) begin
         model_c1 = model_count;
         if (model_test)
@@ -117,7 +116,6 @@ module pigsac_seq_tb;
     model_cycle++;
     if (model_cycle == model_length + 4 * BLANK) begin
       model_running = 1'b0;
-      model_swap    = 1'b0;
       model_done    = 1'b1;
     end
   endtask
@@ -133,7 +131,6 @@ module pigsac_seq_tb;
       model_length  = length_of(NSEL);
       model_cycle   = 0;
       model_count   = '0;
-      model_swap    = 1'b0;
       model_done    = 1'b0;
     end else if (model_running) begin
       model_step();
@@ -141,7 +138,8 @@ module pigsac_seq_tb;
   endtask
 
   // Every blank sets CHOP between its two rising edges: low in the start blank, high at N/4,
-  // still high at N/2 and low again at 3N/4.
+  // still high at N/2 and low again at 3N/4. SWAP rises at the same point of the swap blank and
+  // falls on the first falling edge when idle or in the start blank.
   task automatic model_fall();
     kind_t current;
     current = model_running ? kind_of(model_cycle, model_length) : IDLE;
@@ -149,6 +147,10 @@ module pigsac_seq_tb;
     model_freeze  = current == CHOP_BLANK || current == SWAP_BLANK || current == UNCHOP_BLANK;
     if (current != IDLE && current != COUNTED && last_of_blank(model_cycle, model_length))
       model_chop = current == CHOP_BLANK || current == SWAP_BLANK;
+    if (current == IDLE || current == START_BLANK)
+      model_swap = 1'b0;
+    else if (current == SWAP_BLANK && last_of_blank(model_cycle, model_length))
+      model_swap = 1'b1;
   endtask
 
   // COMPARISON
