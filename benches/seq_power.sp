@@ -70,7 +70,9 @@ set num_threads=1
 save v(vddd) v(start) v(done) i(VDDD)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7) v(count8) v(count9) v(count10)
-tran 10n 14.1u
+* The 1 ns step limit carried the conversion through where the step collapsed at clock edges
+* inside the stdcell models (doc/failures/sequencer_power_run.rst, attempt 9).
+tran 10n 14.1u 0 1n
 
 * WINDOW
 * A failed measure keeps its old value, so every one starts at -1 and is checked.

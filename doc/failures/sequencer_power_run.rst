@@ -27,4 +27,9 @@ Attempts
 
 9. On the sequencer deck of the CI run at commit 0181623, with the same decisions, we tried five changes by hand: no clock buffer (stopped at 1.86 us, node xseq.w_active), a buf_8 (1.40 us, xclkbuf.net1), gmin of 1e-10 (3.0 us, xclkbuf.net1), 3 ns clock edges with and without the buffer (3.55 us and 0.40 us). A maximum time step of 1 ns (`tran 10n 14.1u 0 1n`) completed the conversion: 14.00 uW and a count of 78, equal to the column's, in 1790 s on one thread.
 
-The collapse sits in the stdcell transistor models at a clock edge. The 1 ns step limit is the one change that carried a whole conversion through on the stimulus where the deck had failed, but it has run once, after the CI run, and is not in the bench yet, so the power row stays pending. The last figures are 23.57 uW VDDA from the chopped column on the drawn core (CI at 0181623) and 14.00 uW from the sequencer (attempt 9, 1 ns step limit), 37.6 uW in all against 50.
+10. The deck now runs with the 1 ns step limit (``tran 10n 14.1u 0 1n``), and keeps its repeat at reltol 5e-5. ``signoff sim signoff/column.toml power --corner typ`` completed on the first try: 23.57 uW VDDA, 0.03 uW VDDD of the column's own inverters and 14.00 uW from the sequencer, 37.6 uW in all against 50, with the sequencer's count equal to the column's.
+
+Fix
+---
+
+The collapse sits in the stdcell transistor models at a clock edge. A maximum time step of 1 ns keeps the solver from stepping across the edge and carried the conversion through in both runs where it was tried, so the power bench keeps it.
