@@ -17,14 +17,14 @@ swap, vi_pair and comparator are drawn in Magic by the scripts in layout/, and t
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, xschem, Magic, Yosys and Verilator. `signoff run` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice, xschem, Magic, Yosys, Verilator, Icarus Verilog (installed by .ci/setup) and OpenROAD with the stock flow scripts in $FLOW_HOME. `signoff run` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
 ## Set-up and run
 
     bash .ci/setup && make typ
     make test
 
-`make typ` converts a 0.5 V differential below a 2.2 V reset at N = 128 on transistors and prints the count. `make test` runs pytest, then `signoff run` on every configuration in signoff/, then prints the pending list. `make layout` draws the three layouts into build/layout. `make testmode SEED=n` runs the test-mode conversion of two seeds from n, `make corners` the corner sweep and `make mc` the test-mode mismatch run. The corner crossings outside CI run from signoff/crossings/crossings.toml (doc/crossings.rst).
+`make typ` converts a 0.5 V differential below a 2.2 V reset at N = 128 on transistors and prints the count. `make test` runs pytest, then `signoff run` on every configuration in signoff/, then prints the pending list. `make layout` draws the three layouts into build/layout. `make testmode SEED=n` runs the test-mode conversion of two seeds from n, `make corners` the corner sweep and `make mc` the test-mode mismatch run. `make logic` runs the sequencer's self-checking testbench and its reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow (build/flow) and times the routed design at the slow and fast Liberty corners. The flow reads the kit's own Liberty files rather than the older copies of the flow's platform folder, so that repair and timing use the same tables. The corner crossings outside CI run from signoff/crossings/crossings.toml (doc/crossings.rst).
 
 ## Results
 
