@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SEED ?= 1
 
-.PHONY: all netlists typ testmode corners mc logic flow test pytest signoff pending clean
+.PHONY: all netlists typ testmode corners mc model inl logic flow test pytest signoff pending clean
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -39,6 +39,17 @@ corners: all
 
 mc: all
 	signoff sim $(CONFIG) testmode --samples 40
+
+model: all
+	signoff sim $(CONFIG) model --corner typ --samples 40 | tee build/model.log
+
+# The record of the last run, failures too, is written to doc/model_inl.rst.
+INL_DOC := doc/model_inl.rst
+inl: all
+	@status=0; signoff sim $(CONFIG) inl --corner typ,slow,fast,cold > build/inl.log 2>&1 || status=$$?; \
+	{ echo "Model INL at N = 1024"; echo "====================="; echo; \
+	  echo "Run on $$(date -u +%Y-%m-%d) with \`\`signoff sim $(CONFIG) inl --corner typ,slow,fast,cold\`\`, exit status $$status. This file is written by \`\`make inl\`\`."; \
+	  echo; echo "::"; echo; sed 's/^/    /' build/inl.log; } > $(INL_DOC); cat build/inl.log; exit $$status
 
 logic:
 	signoff sim $(CONFIG) logic

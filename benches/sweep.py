@@ -1,6 +1,7 @@
 import numpy as np
 
 from column_run import START_EDGE, convert, environment, report
+from model_blocks import model_counts
 from pigsac import endpoint_inl, endpoint_line, falling_edges, gain_error_pct, rising_edges, sample
 
 VDIFFS = (0.0, 0.2, 0.4, 0.6, 0.8)
@@ -46,6 +47,12 @@ def main():
     report("inl_lsb", endpoint_inl(x, y))
     report("vref_shift_v", N / endpoint_line(x, y).slope)
     report("vb_excursion_mv", (max(vb_levels) - min(vb_levels)) * 1e3)
+
+    # MODEL AT THE SAME CORNER
+    model = model_counts(VDIFFS, N)
+    for vdiff, count in zip(VDIFFS, model):
+        report(f"model_count_{int(round(vdiff * 1000))}mv", int(count))
+    report("model_diff_counts", int(np.max(np.abs(model - y))))
 
 
 if __name__ == "__main__":

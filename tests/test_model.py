@@ -1,0 +1,126 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from pigsac.model import (COUNT, FREEZE, RESET, ModelError, convert, ideal_count, ideal_parameters, sequence,
+                          source_level, sweep_counts)
+from pigsac.fit import column_offset_lsb
+
+VDIFFS = (0.0, 0.2, 0.4, 0.6, 0.8)
+
+
+# MISMATCH-FREE COLUMN
+
+@pytest.mark.parametrize("n", [128, 1024])
+@pytest.mark.parametrize("vdiff", VDIFFS)
+def test_ideal_count(n, vdiff):
+    result = convert(ideal_parameters(), vdiff, n)
+    assert abs(result.count - ideal_count(vdiff, n)) <= 1
+
+
+def test_ideal_halves_split_evenly():
+    result = convert(ideal_parameters(), 0.5, 256)
+    assert abs(result.c1 - result.c2) <= 1
+
+
+# SEQUENCE
+
+@pytest.mark.parametrize("n", [128, 256, 1024])
+def test_blanks_at_start_and_quarters(n):
+    cycles = sequence(n)
+    kinds = [cycle.kind for cycle in cycles]
+    quarter = n // 4
+    assert len(cycles) == n + 8
+    assert kinds[:2] == [RESET, RESET]
+    for window in (1, 2, 3):
+        start = 2 + window * quarter + (window - 1) * 2
+        assert kinds[start:start + 2] == [FREEZE, FREEZE]
+    assert kinds.count(COUNT) == n
+
+
+def test_swap_and_chop_land_in_their_windows():
+    n = 128
+    cycles = sequence(n)
+    swaps = [index for index, cycle in enumerate(cycles) if cycle.swap_before]
+    assert swaps == [2 + n // 2 + 2]
+    chops = [cycle.chop for cycle in cycles if cycle.kind == COUNT]
+    quarter = n // 4
+    assert chops == [0] * quarter + [1] * 2 * quarter + [0] * quarter
+
+
+def test_test_mode_clears_only_in_swap_window():
+    cycles = sequence(256, test=True)
+    cleared = [index for index, cycle in enumerate(cycles) if cycle.clear_before]
+    assert cleared == [2 + 128 + 2, 2 + 128 + 3]
+    assert not any(cycle.clear_before for cycle in sequence(256))
+
+
+def test_unknown_length_fails():
+    with pytest.raises(ModelError):
+        sequence(512)
+
+
+# SWAP AGAINST PATH GAIN
+
+def with_gain_mismatch(parameters, share):
+    """Follower B's SC capacitor larger by the given share."""
+    follower_a, follower_b = parameters.followers
+    follower_b = replace(follower_b, capacitance=follower_b.capacitance * (1 + share))
+    return replace(parameters, followers=(follower_a, follower_b))
+
+
+def sweep_offset(parameters, reference, swap):
+    x = np.linspace(0.0, 0.8, 41)
+    return column_offset_lsb(x, sweep_counts(parameters, x, 1024, swap=swap),
+                             x, sweep_counts(reference, x, 1024, swap=swap))
+
+
+def test_swap_cancels_path_gain_mismatch():
+    ideal = ideal_parameters()
+    skewed = with_gain_mismatch(ideal, 0.01)
+    before = sweep_offset(skewed, ideal, swap=False)
+    after = sweep_offset(skewed, ideal, swap=True)
+    # 1% of C_D on the signal path moves the dark count by about 1% of 0.1 N, more in the half sweep
+    assert abs(before) > 3
+    assert abs(after) < 0.5
+
+
+# TEST MODE
+
+def with_threshold_shift(parameters, shift):
+    follower_a, follower_b = parameters.followers
+    return replace(parameters, followers=(replace(follower_a, threshold=follower_a.threshold + shift), follower_b))
+
+
+@pytest.mark.parametrize("counts", [3, -3])
+def test_test_mode_reads_follower_offset(counts):
+    # A higher threshold on follower A lowers the reference charge in the first half and the signal
+    # charge in the second, so C1 falls and C2 rises by the shift in counts of a 128-cycle half.
+    shift = counts * 1.0 / 128
+    result = convert(with_threshold_shift(ideal_parameters(), shift), 0.0, 256, test=True)
+    reference = convert(ideal_parameters(), 0.0, 256, test=True)
+    estimate = result.estimate - reference.estimate
+    assert estimate == pytest.approx(-counts, abs=1)
+    assert np.sign(estimate) == -np.sign(counts)
+
+
+def test_test_mode_count_is_second_half():
+    result = convert(ideal_parameters(), 0.3, 256, test=True)
+    assert result.count == result.c2
+    assert abs(result.c1 - ideal_count(0.3, 128)) <= 1
+
+
+# NOISE AND LEVELS
+
+def test_noise_repeats_with_seed():
+    noisy = replace(ideal_parameters(), noise=True)
+    first = [convert(noisy, 0.4, 128, seed=7).decisions for _ in range(2)]
+    assert first[0] == first[1]
+
+
+def test_source_level_without_body_effect_is_linear():
+    parameters = ideal_parameters()
+    follower, sink = parameters.followers[0], parameters.sinks[0]
+    low, high = (source_level(parameters, follower, sink, gate) for gate in (1.5, 2.0))
+    assert high - low == pytest.approx(0.5, abs=1e-6)
