@@ -41,7 +41,8 @@ mc: all
 	signoff sim $(CONFIG) testmode --samples 40
 
 model: all
-	signoff sim $(CONFIG) model --corner typ --samples 40 | tee build/model.log
+	signoff sim $(CONFIG) model --corner typ --samples 40 --out build/model
+	@grep -E '^(row|model_offset)' build/model/spec/values.csv | sed 's/,/\t/g'
 
 # The record of the last run, failures too, is written to doc/model_inl.rst.
 INL_DOC := doc/model_inl.rst

@@ -41,11 +41,11 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R8 pedestal times gain spread
      - risks model_offset
      - followers of 30 um2
-     - waits for the model
+     - model_offset: worst residual offset after the swap 0.67 LSB over 40 seeds at typical, the model carrying each follower's threshold, beta and body effect (``make model`` on 38 seeds and the model bench on seeds 3 and 22, drawn core)
    * - R9 fit quantization
      - risks model_offset
      - 161-point fit in the model
-     - waits for the model
+     - model_offset uses the 161-point fit for each seed and for the mismatch-free model. tests/test_model.py shifts an ideal loop by up to 1 LSB and holds the 161-point fit within 0.15 LSB of the shift, where 5 points leave more (0.39 LSB worst over 40 shifts, 0.16 with 41 points and 0.11 with 161, a hand run of the same loop)
    * - R10 power and CI time
      - cosmetic
      - sequencer in a second ngspice process
@@ -81,7 +81,7 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R14 second-order mirror term
      - risks model_offset
      - ratio-error sigma held to 0.6% or less (0.59% measured)
-     - waits for the model, which carries e, the sink error and the chop
+     - the model carries the mirror ratio in both chop states and each sink: residual offset 0.67 LSB worst of 40 seeds with swap and chop, up to 6.2 LSB with the swap held off and up to 33 LSB with neither (``make model``, typical)
    * - R15 dead swap passes test mode
      - risks the test-mode rows
      - swap_exchange on the drawn swap, and the forced-offset rows on a copy of the column with the threshold of follower A raised by three counts
@@ -93,7 +93,7 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R17 swap_hold depended on the state at N/2
      - risks swap_hold
      - the swap's own row sets the state to +0.5 and -0.5 step before the window
-     - swap_hold on the extracted swap: 0.093 at typical, 0.077 slow, 0.113 fast, 0.075 cold (CI at commit 0181623), fast pending (doc/failures/swap_hold_drawn.rst)
+     - swap_hold on the extracted swap: 0.093 at typical, 0.077 slow, 0.113 fast, 0.075 cold in CI at commit 0181623; 0.048, 0.046, 0.049 and 0.045 in CI at commit cf29e82, once SW moved to the falling CLK edge (R19)
    * - R18 pair bench with ideal drain sources and the follower gm
      - risks testmode_error
      - drains on diode-connected copies of the mirror device through 0 V sources, sinks exchanged halfway, transconductance from a 2 mV gate step
@@ -101,4 +101,4 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R19 exchange 5 ns after a decision (from the swap block's runs)
      - blocks swap_hold of the swap block
      - SWAP moves on the falling CLK edge inside the swap blank, 54 ns after the last decision, once the comparator's kick on the integrator plates has decayed; the logic bench's reference model follows
-     - swap_hold of the swap block 0.045 to 0.049 at the four corners on the extracted swap (``signoff sim signoff/swap.toml exchange``), against 0.113 at fast before; the column's row stays at 0.112 (doc/failures/swap_hold_drawn.rst)
+     - swap_hold of the swap block 0.045 to 0.049 at the four corners on the extracted swap in CI at commit cf29e82, against 0.113 at fast before; the column's row stays at 0.112 (doc/failures/swap_hold_drawn.rst). The logic bench's model and the RTL agree on the new edge (0 mismatches, CI)

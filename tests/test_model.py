@@ -124,3 +124,22 @@ def test_source_level_without_body_effect_is_linear():
     follower, sink = parameters.followers[0], parameters.sinks[0]
     low, high = (source_level(parameters, follower, sink, gate) for gate in (1.5, 2.0))
     assert high - low == pytest.approx(0.5, abs=1e-6)
+
+
+def test_offset_fit_quantization_shrinks_with_points():
+    """An ideal loop shifted by less than 1 LSB: the 161-point fit recovers the shift within 0.15 LSB."""
+    nominal = ideal_parameters()
+    rng = np.random.default_rng(7)
+    shifts = rng.uniform(-1, 1, 10) / 1024
+    worst = {}
+    for points in (5, 161):
+        vdiffs = np.linspace(0, 0.8, points)
+        reference = sweep_counts(nominal, vdiffs, 1024)
+        errors = []
+        for shift in shifts:
+            shifted = replace(nominal, reset_pedestal=nominal.reset_pedestal + shift)
+            counts = sweep_counts(shifted, vdiffs, 1024)
+            errors.append(column_offset_lsb(vdiffs, counts, vdiffs, reference) - shift * 1024)
+        worst[points] = max(abs(error) for error in errors)
+    assert worst[161] < 0.15
+    assert worst[5] > worst[161]

@@ -36,7 +36,7 @@ def fit_followers(curves, temperature):
 
     start = np.array([0.6, 0.6, np.log(1e-4), np.log(1e-4), 0.3, 1.3])
     bounds = ([-1.0, -1.0, np.log(1e-7), np.log(1e-7), 0.0, 1.0], [2.0, 2.0, np.log(1e-1), np.log(1e-1), 2.0, 3.0])
-    result = least_squares(residuals, start, bounds=bounds, x_scale=[0.1, 0.1, 1.0, 1.0, 0.1, 0.1])
+    result = least_squares(residuals, start, bounds=bounds, x_scale=[0.1, 0.1, 1.0, 1.0, 0.1, 0.1], max_nfev=5000)
     if not result.success:
         raise ModelError(f"follower fit did not converge: {result.message}")
     followers, body, slope = unpack(result.x)

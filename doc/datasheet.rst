@@ -1,0 +1,384 @@
+PIGSAC column ADC
+=================
+
+PIGSAC converts the reset and signal levels of one pixel column of a CMOS image sensor into a count. It is a first-order incremental delta-sigma converter on IHP SG13G2: 3.3 V sg13_hv devices carry the analog path, and a 1.2 V sg13g2_stdcell sequencer counts the decisions. The reset and signal samples drive an NMOS source-follower pair whose sources are loaded by switched-capacitor resistors, so that each follower delivers a charge per cycle that follows its held level. The reference path is gated off by the comparator whenever the integrator has gone too far, and the count is the number of counted cycles in which it was gated off.
+
+Halfway through the conversion the two paths are exchanged (the swap), so that the mismatch of the follower pair enters the two halves with opposite signs and cancels in the count. Inside each half the two mirror devices and the two bias sinks are exchanged at N/4 and back at 3N/4 (the chop), so that their mismatch cancels within the half. In test mode the two halves are counted apart, and (C1 - C2)/2 measures the follower pair's offset, which the production tester uses to screen vertical streaks.
+
+Transfer function
+-----------------
+
+The count is
+
+    count = (Vdiff + 0.1 V) / Vref,shift x N,   one LSB = Vref,shift / N
+
+with Vdiff the reset level less the signal level, the 0.1 V pedestal added to the reset sample by the bench, and Vref,shift of 1.0 V set by the replica bias through VREP. N is 128, 256 or 1024 counted cycles. A conversion takes N + 8 cycles of 100 ns: a start blank of two cycles, then four quarters of N/4 counted cycles with a frozen, blanked window of two cycles between each pair of quarters.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VDDD, VSS
+     - supply
+     - 3.3 V, 1.2 V, 0
+     - analog supply, logic supply, ground
+   * - PIX
+     - in
+     - 1.4 to 2.2 V
+     - column line
+   * - SHR, SHS
+     - in
+     - 3.3 V
+     - sample pulses for the reset and the signal level
+   * - VPED
+     - in
+     - 0 to 0.1 V
+     - bottom plate of the reset hold capacitor, stepped after SHR opens to add the pedestal
+   * - PH1, PH2
+     - in
+     - 3.3 V
+     - two-phase non-overlapping clocks, 10 MHz
+   * - CLK
+     - in
+     - 1.2 V
+     - sequencer clock, 10 MHz, rising with PH1
+   * - VB, VBN
+     - in
+     - bias
+     - switched-capacitor bottom level and sink gate, from the replica bias
+   * - RST_N, START, TEST, NSEL[1:0]
+     - in
+     - 1.2 V
+     - reset, conversion start, test mode, N = 128 (00), 256 (01) or 1024 (1x)
+   * - COUNT[10:0]
+     - out
+     - 1.2 V
+     - count; in test mode the second-half count C2
+   * - C1[10:0]
+     - out
+     - 1.2 V
+     - first-half count
+   * - DONE
+     - out
+     - 1.2 V
+     - end of conversion, high until the next start or reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - analog supply VDDA
+     - 3.0 to 3.6 V
+   * - logic supply VDDD
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - clocks
+     - 10 MHz, PH1 about 45 ns, PH2 about 45 ns, 5 ns non-overlap, 1 ns edges
+   * - input differential Vdiff
+     - 0 to 0.8 V, reset level up to 2.2 V
+
+The four corners of the verification are typ (tt, 3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, 85 C), fast (ff, 3.6 V, 1.32 V, -20 C) and cold (ss, 3.0 V, 1.08 V, -20 C).
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Simulated from
+   * - sample_hold
+     - transmission gates onto two 4 pF cap_cmim hold capacitors
+     - schematic
+   * - swap
+     - transmission gates from the held levels to the follower gates and from the follower drains to the integrator plates, up-shifters for SW, CH, IR and FRZ
+     - extracted layout, 1380 um2
+   * - vi_pair
+     - followers of 20 um / 1.5 um in an ABBA row, 4 um / 25 um sinks with their exchange switches, C_D of 108 fF with PH1 and PH2 switches
+     - extracted layout, 904 um2
+   * - feedback
+     - PMOS mirror of 7 um / 6 um with its drain exchange, 0.25 pF C_INT with its reset switch, PH1 gating by the decision
+     - schematic
+   * - comparator
+     - NMOS-input preamplifier, StrongARM latch, SR latch and down-shifter to 1.2 V
+     - extracted layout, 1439 um2
+   * - pigsac_seq
+     - sequencer and 11-bit counter in SystemVerilog, mapped to sg13g2_stdcell
+     - RTL in the column runs, stdcell transistors in the power run, routed by the stock OpenROAD flow
+
+Results
+-------
+
+Each figure names its run. "CI" is the ``signoff run`` of ``make test`` on a clean clone of commit cf29e82, with swap, vi_pair and comparator simulated from their extracted layouts ("extracted") and sample_hold and feedback from their schematics with estimated wire loads ("schematic" where the whole column is schematic). "Model" figures come from the Python model in pigsac/model, with its parameters from block benches at the same corner and seed. A named ``signoff sim`` command is a single bench run by hand with signoff's corner header on the same netlists.
+
+Transfer and linearity, N = 128, transistors (CI, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - Limit
+   * - counts at Vdiff 0, 0.2, 0.4, 0.6, 0.8 V
+     - 14, 40, 65, 90, 116
+     - 14, 40, 65, 90, 115
+     - 14, 40, 65, 91, 116
+     - 14, 40, 65, 90, 116
+     -
+   * - INL against the corner's end-point line
+     - 0.5 LSB
+     - 0.75 LSB
+     - 0.5 LSB
+     - 0.5 LSB
+     - 2 LSB at typ, 3 LSB at every corner
+   * - gain error
+     - -0.39%
+     - -1.37%
+     - -0.39%
+     - -0.39%
+     - 15%
+   * - Vref,shift from the sweep's slope
+     - 1.004 V
+     - 1.014 V
+     - 1.004 V
+     - 1.004 V
+     -
+   * - VB excursion over the sweep
+     - 1.79 mV
+     - 1.80 mV
+     - 1.89 mV
+     - 1.68 mV
+     -
+   * - PH1 settling of the signal follower, T/tau
+     - 7.79
+     - 8.07
+     - 7.99
+     - 8.22
+     -
+
+The count at Vdiff = 0.5 V below a 2.2 V reset reads 78 (39 + 39) at typ in CI against 76 to 77, and 77 with every block from its schematic (``signoff sim signoff/column.toml typ --corner typ --schematic``). This row is open (doc/failures/count_on_drawn_core.rst).
+
+Drawn blocks, each in its own configuration on its extracted layout (CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - Limit
+   * - comparator decision, 1 mV past its switching point
+     - 4.31 ns
+     - 6.96 ns
+     - 2.84 ns
+     - 5.22 ns
+     - 20 ns
+   * - follower source settling in PH1, T/tau
+     - 8.81
+     - 8.40
+     - 8.69
+     - 9.78
+     - 7 or more
+   * - swap: follower gate against its new hold node after the window
+     - 0.0013 mV
+     - 0.0017 mV
+     - 0.0005 mV
+     - 0.0013 mV
+     - 2 mV
+   * - swap: integrator change across the window from states of +0.5 and -0.5 step
+     - 0.048
+     - 0.046
+     - 0.049
+     - 0.045
+     - 0.1 of a step
+
+Column figures at typical (CI, extracted unless said):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - integrator change across the swap window in a conversion
+     - 0.112 of a step (0.028 with the schematic core), open
+     - 0.05
+   * - integrator settling after the latch edge
+     - 7.9% of a step (typ bench), 12.2% at slow and 7.6% at cold (settle bench), open
+     - 2%
+   * - follower drain headroom under the PH1 current peaks
+     - 0.26 V at slow, 0.31 V at cold
+     -
+   * - hold charge shared with the follower gates at the swap
+     - 2.17%
+     -
+   * - INT_RST and FREEZE edges to the nearest PH1 edge
+     - 4.78 ns
+     - 2 ns or more
+   * - count change over two successive conversions
+     - 0 (78 and 78)
+     - 1
+   * - SWAP high while the next frame samples
+     - never
+     -
+   * - noise at N = 1024, estimate from .noise
+     - 0.050 LSB rms
+     - 0.5 LSB (stretch)
+   * - one N = 128 conversion in ngspice, one thread
+     - 123 s
+     -
+
+Test mode, N = 256, dark pixel, 40 mismatch seeds at typ and 40 at slow (CI, extracted). The reference is the offset of the follower pair alone from its DC bench, in counts of a 128-cycle half:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - Limit
+   * - worst |(C1 - C2)/2 - pair offset|
+     - 0.39
+     - 0.49
+     - 1
+   * - seeds with the wrong sign where the offset exceeds 1
+     - 0
+     - 0
+     - 0
+   * - pair offsets over the 40 seeds
+     - -0.78 to +0.80
+     - -0.78 to +0.81
+     -
+   * - follower A's threshold raised by three counts: estimate and pair offset
+     - -3 and -2.99
+     -
+     - 1
+
+The three seeds with the largest pair offset are 36, 24 and 33 at both corners (doc/testmode_budget.rst), and every seed holds.
+
+Sequencer (CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - mismatches of the self-checking testbench against its reference model, every N, both modes, restarts and resets in and around each window
+     - 0
+     - 0
+   * - output bits still unknown after reset, Icarus
+     - 0
+     - 0
+   * - routed by the stock OpenROAD flow: worst slack over the slow and fast Liberty corners with a 5% derate
+     - 0.123 ns (hold, fast); setup 18.87 ns at slow
+     - 0 or more
+   * - detailed-route violations
+     - 0
+     - 0
+   * - core area and cells
+     - 8448 um2, 234 cells
+     -
+
+Power per column, one N = 128 conversion at Vdiff = 0.5 V, with the sequencer as sg13g2_stdcell transistors in a second ngspice run fed with the column's decisions. The specification holds power at typical only; slow and fast are hand runs of the same bench (``signoff sim signoff/column.toml power --corner slow,fast,cold``, drawn core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ (CI)
+     - slow
+     - fast
+     - Limit
+   * - VDDA
+     - 23.57 uW
+     - 19.94 uW
+     - 28.29 uW
+     -
+   * - sequencer and counter, VDDD
+     - 14.18 uW
+     - 10.93 uW
+     - 18.46 uW
+     -
+   * - total, with the column's own VDDD inverters
+     - 37.78 uW
+     - 30.89 uW
+     - 46.78 uW
+     - 50 uW at typ
+
+Model
+-----
+
+The model (pigsac/model) runs the loop cycle by cycle as the sequencer does, with each follower's threshold, beta and body effect, C_D of each side, the sinks and the mirror in both chop states, the swap with the state it loses and the step it leaves, the hold charge shared at the swap, VB's source impedance, the comparator's offset and kick, and kT/C noise from seeded draws. Its parameters come from four block benches (benches/model_*.sp) run through the corner header and the drawn netlist of the same corner and seed, once with mismatch and once without. The offset is the intercept of a 161-point line from 0 to 0.8 V at N = 1024, less that of the mismatch-free model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - residual column offset after the swap, worst of 40 seeds, N = 1024
+     - 0.67 LSB (seed 29); sigma 0.24 LSB over the 38 seeds of make model
+     - 1 LSB
+     - ``make model`` (38 seeds) and the bench on seeds 3 and 22 after their fit was mended, typ
+   * - offset with the swap held off (chop kept)
+     - up to 6.2 LSB, sigma 2.6 LSB
+     - printed
+     - same
+   * - offset with neither swap nor chop
+     - up to 33 LSB
+     - printed
+     - same
+   * - model against transistor counts over the N = 128 sweep
+     - 1 count at typ (model 14, 39, 65, 90, 115 against 14, 40, 65, 90, 116)
+     - 2 counts
+     - ``signoff sim signoff/column.toml sweep --corner typ``
+   * - model INL at N = 1024 against the end-point line
+     - 3.01 LSB (typ), 3.61 (slow), 2.98 (fast), 3.44 (cold)
+     - 2 LSB (stretch)
+     - ``make inl``, doc/model_inl.rst
+
+The model's INL at N = 1024 misses its stretch row. The transistor INL at N = 128 (0.5 LSB, one count of quantization) is about the same share of full scale, so we read it as the follower's body effect across the 0.8 V range rather than as a fault of the model. This has not been checked against a 1024-cycle transistor sweep, which is too long for a run here.
+
+Open items
+----------
+
+These rows of the specification's limits are not met and stand in signoff/pending, each with its attempts in doc/failures/:
+
+- typ_count reads 78 on the drawn core (77 on the schematic) against 76 to 77. The loop balance is 77.36 counts and the frozen windows add about 0.3 count of charge from the follower sources and the sink drains (count_on_drawn_core.rst).
+- swap_hold of the column reads 0.112 of a step against 0.05. The falling follower source discharges through its sink for about 15 ns after the exchange, and that charge reaches the integrator through the drain (swap_hold_drawn.rst).
+- settling reads 12.2% of a step at slow and 7.6% at cold against 2%. The mirror's gate node recovers in about 30 ns, and a faster mirror breaks the 0.6% ratio-error sigma (integrator_settling.rst).
+- The planted comparator fault aims at typ_count, which misses without it. The same patch is caught through the forced-offset row.
+
+Layout
+------
+
+.. figure:: swap_layout.png
+
+   swap, 1380 um2, DRC clean and LVS matched (CI).
+
+.. figure:: vi_pair_layout.png
+
+   vi_pair, 904 um2: followers, sinks and C_D halves each in an ABBA arrangement, the switch row mirrored about the centre line (CI).
+
+.. figure:: comparator_layout.png
+
+   comparator, 1439 um2, common-centroid input pair (CI).
