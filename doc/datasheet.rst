@@ -121,7 +121,7 @@ Blocks
 Results
 -------
 
-Each figure names its run. "CI" is the ``signoff run`` of ``make test`` on a clean clone of commit cf29e82, with swap, vi_pair and comparator simulated from their extracted layouts ("extracted") and sample_hold and feedback from their schematics with estimated wire loads ("schematic" where the whole column is schematic). "Model" figures come from the Python model in pigsac/model, with its parameters from block benches at the same corner and seed. A named ``signoff sim`` command is a single bench run by hand with signoff's corner header on the same netlists.
+Each figure names its run. "CI" is the ``signoff run`` of ``make test`` on a clean clone of commit 015bf63, with swap, vi_pair and comparator simulated from their extracted layouts ("extracted") and sample_hold and feedback from their schematics with estimated wire loads ("schematic" where the whole column is schematic). "Model" figures come from the Python model in pigsac/model, with its parameters from block benches at the same corner and seed. A named ``signoff sim`` command is a single bench run by hand with signoff's corner header on the same netlists.
 
 Transfer and linearity, N = 128, transistors (CI, extracted):
 
@@ -242,7 +242,7 @@ Column figures at typical (CI, extracted unless said):
      - 0.050 LSB rms
      - 0.5 LSB (stretch)
    * - one N = 128 conversion in ngspice, one thread
-     - 123 s
+     - 109 s
      -
 
 Test mode, N = 256, dark pixel, 40 mismatch seeds at typ and 40 at slow (CI, extracted). The reference is the offset of the follower pair alone from its DC bench, in counts of a 128-cycle half:
@@ -297,7 +297,7 @@ Sequencer (CI):
      - 8448 um2, 234 cells
      -
 
-Power per column, one N = 128 conversion at Vdiff = 0.5 V, with the sequencer as sg13g2_stdcell transistors in a second ngspice run fed with the column's decisions. The specification holds power at typical only; slow and fast are hand runs of the same bench (``signoff sim signoff/column.toml power --corner slow,fast,cold``, drawn core).
+Power per column, one N = 128 conversion at Vdiff = 0.5 V, with the sequencer as sg13g2_stdcell transistors in a second ngspice run fed with the column's decisions. The specification holds power at typical only; slow, fast and cold are hand runs of the same bench (``signoff sim signoff/column.toml power --corner slow,fast,cold``, drawn core).
 
 .. list-table::
    :header-rows: 1
@@ -306,21 +306,25 @@ Power per column, one N = 128 conversion at Vdiff = 0.5 V, with the sequencer as
      - typ (CI)
      - slow
      - fast
+     - cold
      - Limit
    * - VDDA
      - 23.57 uW
      - 19.94 uW
      - 28.29 uW
+     - 19.42 uW
      -
    * - sequencer and counter, VDDD
      - 14.18 uW
      - 10.93 uW
      - 18.46 uW
+     - 10.88 uW
      -
    * - total, with the column's own VDDD inverters
      - 37.78 uW
      - 30.89 uW
      - 46.78 uW
+     - 30.32 uW
      - 50 uW at typ
 
 Model
@@ -336,37 +340,59 @@ The model (pigsac/model) runs the loop cycle by cycle as the sequencer does, wit
      - Limit
      - Run
    * - residual column offset after the swap, worst of 40 seeds, N = 1024
-     - 0.67 LSB (seed 29); sigma 0.24 LSB over the 38 seeds of make model
+     - 0.67 LSB (seed 29), sigma 0.23 LSB
      - 1 LSB
-     - ``make model`` (38 seeds) and the bench on seeds 3 and 22 after their fit was mended, typ
+     - CI, model bench, typ
    * - offset with the swap held off (chop kept)
-     - up to 6.2 LSB, sigma 2.6 LSB
+     - up to 6.2 LSB, sigma 2.5 LSB
      - printed
-     - same
+     - CI, model bench, typ
    * - offset with neither swap nor chop
      - up to 33 LSB
      - printed
-     - same
+     - CI, model bench, typ
    * - model against transistor counts over the N = 128 sweep
-     - 1 count at typ (model 14, 39, 65, 90, 115 against 14, 40, 65, 90, 116)
+     - 1 count at every corner (model 14, 39, 65, 90, 115 at typ, slow and cold and 14, 39, 65, 90, 116 at fast)
      - 2 counts
-     - ``signoff sim signoff/column.toml sweep --corner typ``
+     - CI, sweep bench
    * - model INL at N = 1024 against the end-point line
      - 3.01 LSB (typ), 3.61 (slow), 2.98 (fast), 3.44 (cold)
      - 2 LSB (stretch)
-     - ``make inl``, doc/model_inl.rst
+     - CI at typ; ``make inl`` at every corner, doc/model_inl.rst
 
 The model's INL at N = 1024 misses its stretch row. The transistor INL at N = 128 (0.5 LSB, one count of quantization) is about the same share of full scale, so we read it as the follower's body effect across the 0.8 V range rather than as a fault of the model. This has not been checked against a 1024-cycle transistor sweep, which is too long for a run here.
 
 Open items
 ----------
 
-These rows of the specification's limits are not met and stand in signoff/pending, each with its attempts in doc/failures/:
+These rows of the specification's limits are not met and are listed in signoff/pending, each with its note in doc/failures/:
 
 - typ_count reads 78 on the drawn core (77 on the schematic) against 76 to 77. The loop balance is 77.36 counts and the frozen windows add about 0.3 count of charge from the follower sources and the sink drains (count_on_drawn_core.rst).
 - swap_hold of the column reads 0.112 of a step against 0.05. The falling follower source discharges through its sink for about 15 ns after the exchange, and that charge reaches the integrator through the drain (swap_hold_drawn.rst).
 - settling reads 12.2% of a step at slow and 7.6% at cold against 2%. The mirror's gate node recovers in about 30 ns, and a faster mirror breaks the 0.6% ratio-error sigma (integrator_settling.rst).
 - The planted comparator fault aims at typ_count, which misses without it. The same patch is caught through the forced-offset row.
+- The model's INL at N = 1024 reads 2.98 to 3.61 LSB against its stretch row of 2 LSB. The follower's body effect bows the transfer by about 3 LSB (model_inl.rst). A stretch row gates nothing.
+
+Curves
+------
+
+The plots in doc/datasheet/ are generated by doc/plots.py from the bench logs of the CI run, with the power runs of the other corners added (``python3 doc/plots.py build/signoff/column/spec build/signoff/comparator/spec doc/datasheet --power RUNS/spec``, with RUNS the output folder of ``signoff sim signoff/column.toml power --corner slow,fast,cold --out RUNS``).
+
+.. figure:: datasheet/counts_vs_vdiff.png
+
+   Count against Vdiff at N = 128 at the four corners, transistors with the drawn core (CI, sweep bench), and the ideal (Vdiff + 0.1 V) / 1.0 V x N.
+
+.. figure:: datasheet/model_offsets.png
+
+   Column offset at N = 1024 over the 40 mismatch seeds at typical, model, after the swap and with the swap held off (CI, model bench). The dashed lines are the 1 LSB limit.
+
+.. figure:: datasheet/testmode_estimate.png
+
+   Test-mode estimate (C1 - C2)/2 against the follower-pair offset from the DC bench, 40 seeds at typ and 40 at slow, transistors with the drawn core (CI, testmode bench). The dashed lines lie 1 count from equality.
+
+.. figure:: datasheet/power_decision.png
+
+   Power per column at each corner (CI at typ, hand runs of the power bench at slow, fast and cold) and the extracted comparator's decision time for a 1 mV overdrive (CI, signoff/comparator.toml).
 
 Layout
 ------

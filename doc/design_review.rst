@@ -41,7 +41,7 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R8 pedestal times gain spread
      - risks model_offset
      - followers of 30 um2
-     - model_offset: worst residual offset after the swap 0.67 LSB over 40 seeds at typical, the model carrying each follower's threshold, beta and body effect (``make model`` on 38 seeds and the model bench on seeds 3 and 22, drawn core)
+     - model_offset: worst residual offset after the swap 0.67 LSB over 40 seeds at typical, the model carrying each follower's threshold, beta and body effect (CI at commit 015bf63, drawn core)
    * - R9 fit quantization
      - risks model_offset
      - 161-point fit in the model
@@ -49,7 +49,7 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R10 power and CI time
      - cosmetic
      - sequencer in a second ngspice process
-     - power pending: 19.2 uW of VDDA from the column in CI, 13.4 uW from the stdcell sequencer in a hand run, whose run stopped in CI. CI time in the README
+     - power row met: 37.78 uW at typical (23.57 uW VDDA, 14.18 uW sequencer) in CI at commit 015bf63, once the sequencer deck ran with a 1 ns step limit (doc/failures/sequencer_power_run.rst). CI took 6077 s at that commit, above the 75-minute aim: the 80 test-mode conversions and the 40 model seeds fill the cores, and the power bench's 38-minute sequencer run starts after them
    * - S1 test mode judged against the whole path
      - risks testmode_error
      - the reference is the DC-bench offset of the follower pair alone (R18), and the chop removes mirror and sinks from the estimate (R11)
@@ -81,7 +81,7 @@ The plan was reviewed before design work, a second set of cases was read from th
    * - R14 second-order mirror term
      - risks model_offset
      - ratio-error sigma held to 0.6% or less (0.59% measured)
-     - the model carries the mirror ratio in both chop states and each sink: residual offset 0.67 LSB worst of 40 seeds with swap and chop, up to 6.2 LSB with the swap held off and up to 33 LSB with neither (``make model``, typical)
+     - the model carries the mirror ratio in both chop states and each sink: residual offset 0.67 LSB worst of 40 seeds with swap and chop, up to 6.2 LSB with the swap held off and up to 33 LSB with neither (CI at commit 015bf63, typical)
    * - R15 dead swap passes test mode
      - risks the test-mode rows
      - swap_exchange on the drawn swap, and the forced-offset rows on a copy of the column with the threshold of follower A raised by three counts

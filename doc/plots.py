@@ -83,8 +83,8 @@ def model_offsets(spec, out):
     seeds = samples(bench_runs(spec, "model", "command.log"), "typ")
     if not seeds:
         raise PlotError("the model bench has no samples at typ")
-    after = [need(figures, "residual_offset_lsb", "model") for figures in seeds]
-    before = [need(figures, "offset_before_lsb", "model") for figures in seeds]
+    after = [need(figures, "residual_offset_signed_lsb", "model") for figures in seeds]
+    before = [need(figures, "offset_before_signed_lsb", "model") for figures in seeds]
     index = np.arange(1, len(seeds) + 1)
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(index, before, linestyle="none", marker="s", markersize=3, label="swap held off")

@@ -28,7 +28,7 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 
 ## Results
 
-"CI" is the `signoff run` of `make test` on a clean clone of commit cf29e82. In it swap, vi_pair and comparator are simulated from their extracted layouts ("drawn") and sample_hold and feedback from their schematics with estimated wire loads. That commit has no model yet, so its model rows read as pending there; the model figures come from the hand runs named in the table, on the same drawn core. doc/datasheet.rst has the figures per corner and the main curves.
+"CI" is the `signoff run` of `make test` on a clean clone of commit 015bf63. In it swap, vi_pair and comparator are simulated from their extracted layouts ("drawn") and sample_hold and feedback from their schematics with estimated wire loads, and the model takes its parameters from block benches on the same netlists. doc/datasheet.rst has the figures per corner and the main curves.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -45,16 +45,16 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 | hold charge shared at the swap | 2.17% | | CI, typ bench, drawn |
 | INT_RST and FREEZE edges to the nearest PH1 edge | 4.78 ns | 2 ns | CI, typ bench, drawn |
 | count change over two successive conversions | 0 (78 and 78) | 1 | CI, twice bench, drawn |
-| noise at N = 1024, estimate from .noise | 0.050 LSB | 0.5 LSB (stretch) | CI, noise deck, drawn pair; 0.050 again at a DC operating point after the deck was mended (`signoff sim ... noise --corner typ`) |
-| power, typical | 37.78 uW: 23.57 uW VDDA, 14.18 uW sequencer as stdcell transistors, 0.03 uW column VDDD; 30.89 uW at slow and 46.78 uW at fast | 50 uW | CI, power bench; slow and fast by `signoff sim ... power --corner slow,fast` |
-| residual column offset after the swap, N = 1024, worst of 40 seeds | 0.67 LSB (seed 29) | 1 LSB | model, `make model` at typical (38 seeds) and the model bench on seeds 3 and 22 after their follower fit was mended |
-| column offset with the swap held off, and with neither swap nor chop | up to 6.2 LSB, and up to 33 LSB | printed | model, same runs |
-| model against transistor counts, N = 128 sweep | 1 count at typical | 2 counts | `signoff sim signoff/column.toml sweep --corner typ`, drawn |
-| model INL at N = 1024 | 2.98 to 3.61 LSB over the four corners | 2 LSB (stretch) | model, `make inl` (doc/model_inl.rst) |
+| noise at N = 1024, estimate from .noise at a DC operating point | 0.050 LSB | 0.5 LSB (stretch) | CI, noise deck, drawn pair |
+| power, typical | 37.78 uW: 23.57 uW VDDA, 14.18 uW sequencer as stdcell transistors, 0.03 uW column VDDD; 30.89 uW at slow, 46.78 uW at fast, 30.32 uW at cold | 50 uW | CI, power bench; other corners by `signoff sim ... power --corner slow,fast,cold` |
+| residual column offset after the swap, N = 1024, worst of 40 seeds | 0.67 LSB (seed 29), sigma 0.23 LSB | 1 LSB | CI, model bench, typical |
+| column offset with the swap held off, and with neither swap nor chop | up to 6.2 LSB, and up to 33 LSB | printed | CI, model bench |
+| model against transistor counts, N = 128 sweep | 1 count at every corner | 2 counts | CI, sweep bench, drawn |
+| model INL at N = 1024 | 3.01 LSB at typical; 2.98 to 3.61 LSB over the four corners | 2 LSB (stretch) | CI, inl bench; `make inl` (doc/model_inl.rst) |
 | sequencer testbench and reset test | 0 mismatches, 0 unknown outputs | 0 | CI, logic bench (Icarus) |
 | sequencer routed by the stock OpenROAD flow | worst slack 0.123 ns (hold, fast), setup 18.87 ns (slow), 0 route violations, 8448 um2 core, 234 cells | slack 0 or more, 0 violations | CI, flow bench |
-| t128, one N = 128 conversion | 123 s | | CI, typ bench, one ngspice thread |
-| CI time, 8 cores | 4977 s (83 min) while the machine also ran the model's block benches and single-bench runs; 3757 s (63 min) at commit 0181623 on an idle machine | 75 min | `bash .ci/run` on a clean clone with an empty HOME |
+| t128, one N = 128 conversion | 109 s | | CI, typ bench, one ngspice thread |
+| CI time, 8 cores | 6077 s (101 min); 4977 s at commit cf29e82 before the model, on a shared machine | 75 min aimed, missed | `bash .ci/run` on a clean clone with an empty HOME |
 
 | drawn block | area | DRC | LVS | row, worst corner | run |
 |---|---|---|---|---|---|
