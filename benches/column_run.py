@@ -69,6 +69,20 @@ def conversion_deck(vdiff, n=128, test=False, tstop=None, extra="", netlist=None
     return f"{title}\n{header}{extra}{body}"
 
 
+def printed(log, names, deck):
+    """Every value printed under each name, in order."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.MULTILINE)
+        if not found:
+            raise BenchError(f"{deck}: no value of {name} in the log")
+        try:
+            values[name] = [float(value) for value in found]
+        except ValueError as error:
+            raise BenchError(f"{deck}: {name} is not a number ({error})") from error
+    return values
+
+
 def run_deck(text, name):
     """Runs one ngspice deck in the bench folder and returns its log and run time."""
     try:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from column_run import ROOT, BenchError, environment, report, run_deck
+from column_run import ROOT, BenchError, environment, printed, report, run_deck, set_param
 from pigsac.model import CYCLE, Parameters, fitting, sweep_counts
 from testmode import mirror_device, nominal_header
 
@@ -28,13 +28,6 @@ def bench_param(name):
     return found.group(1)
 
 
-def set_param(body, name, value):
-    pattern = re.compile(rf"^\.param {name} = .*$", re.MULTILINE)
-    if not pattern.search(body):
-        raise BenchError(f"the block deck has no '.param {name} = ' line")
-    return pattern.sub(f".param {name} = {value}", body)
-
-
 def block_deck(deck, header_path, netlist_text, params=None):
     title, body = (BENCHES / deck).read_text().split("\n", 1)
     body = body.replace("MIRROR_DEVICE", mirror_device(netlist_text))
@@ -45,20 +38,6 @@ def block_deck(deck, header_path, netlist_text, params=None):
     includes = (f".include {header_path}\n.include {environment()['SIGNOFF_NETLIST']}\n"
                 f".include {ROOT / 'spice' / 'pigsac_bias.spice'}\n{SOLVER}\n")
     return f"{title}\n{includes}{body}"
-
-
-def printed(log, names, deck):
-    """Every value printed under each name, in order."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, flags=re.MULTILINE)
-        if not found:
-            raise BenchError(f"{deck}: no value of {name} in the log")
-        try:
-            values[name] = [float(value) for value in found]
-        except ValueError as error:
-            raise BenchError(f"{deck}: {name} is not a number ({error})") from error
-    return values
 
 
 def table(path):

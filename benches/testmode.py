@@ -2,7 +2,7 @@ import argparse
 import re
 from pathlib import Path
 
-from column_run import ROOT, BenchError, convert, environment, report, run_deck
+from column_run import ROOT, BenchError, convert, environment, printed, report, run_deck
 from pigsac import falling_edges, rising_edges, sample, sign_error, testmode_error
 
 N = 256
@@ -86,12 +86,7 @@ def pair_charge(name, header, netlist, common, step):
     includes = (f".include {name}_header.spice\n.include {name}_cells.spice\n"
                 f".include {ROOT / 'spice' / 'pigsac_bias.spice'}\n{PAIR_SOLVER}\n")
     log, _ = run_deck(f"{title}\n{includes}{body}", name)
-    charge = {}
-    for key in CHARGES:
-        found = re.findall(rf"^{key}\s*=\s*(\S+)", log, flags=re.MULTILINE)
-        if not found:
-            raise BenchError(f"{name}: no value of {key} in the log")
-        charge[key] = float(found[-1])
+    charge = {key: values[-1] for key, values in printed(log, CHARGES, name).items()}
     return (charge["qa0"] - charge["qb0"]) + (charge["qa1"] - charge["qb1"])
 
 
