@@ -32,7 +32,7 @@ The plan was reviewed before design work, a second set of cases was read from th
      - sweep bench in CI, VB excursion 1.64 mV at typical, 1.62 mV at slow, 1.68 mV at fast, 1.49 mV at cold
    * - R6 Vref,shift drift
      - risks the corner rows
-     - replica at VREP = V_R - 1.0 V
+     - replica bias with its gate at VREP, at the level that the datasheet's transfer function gives
      - sweep bench in CI, Vref,shift from the end-point slope 1.014 V at typical, slow and cold (the same five counts at each) and 1.004 V at fast
    * - R7 comparator offset
      - risks model_offset
@@ -150,3 +150,7 @@ The plan was reviewed before design work, a second set of cases was read from th
      - risks the mismatch rows
      - none needed: the kit divides the mismatch sigma of a device by the square root of m W L, so one m=40 device draws the mismatch of 40 in parallel
      - ``signoff sim signoff/column.toml replica_mismatch --corner typ --samples 20``: Vgs sigma 1.03 mV for one 20 um / 1.5 um device, 0.20 mV for m=40 and for one device of 40 fingers
+   * - D1 VREP level not in the datasheet
+     - risks typ_count
+     - the datasheet gives VREP, 1.0 V below the held reset level, and the 40 uA reference into VBN
+     - typ_count 77 at VREP 1.3 V and 40 uA (CI at commit 2e050a0)
