@@ -12,7 +12,7 @@ The count is
 
     count = (Vdiff + 0.1 V) / Vref,shift x N,   one LSB = Vref,shift / N
 
-with Vdiff the reset level less the signal level, the 0.1 V pedestal added to the reset sample by the bench, and Vref,shift of 1.0 V set by the replica bias through VREP. The replica follower in pigsac_bias copies the reference follower's Vgs, so Vref,shift is the held reset level less VREP. VREP is therefore held 1.0 V below the held reset level: the reset level plus the 0.1 V pedestal, less 1.0 V, which is 1.3 V for a 2.2 V reset. pigsac_bias takes a 40 uA reference current into VBN. The column runs of this datasheet convert below a 2.2 V reset with VREP at 1.3 V and 40 uA into VBN. N is 128, 256 or 1024 counted cycles. A conversion takes N + 8 cycles of 100 ns: a start blank of two cycles, then four quarters of N/4 counted cycles with a frozen, blanked window of two cycles between each pair of quarters.
+with Vdiff the reset level less the signal level, the 0.1 V pedestal added to the reset sample by the bench, and Vref,shift of 1.0 V set by the replica bias through VREP. The replica follower in pigsac_bias copies the reference follower's Vgs, so Vref,shift is the held reset level less VREP. VREP is therefore held 1.0 V below the held reset level: the reset level plus the 0.1 V pedestal, less 1.0 V, which is 1.3 V for a 2.2 V reset. pigsac_bias takes a 40 uA reference current into VBN. The column runs of this datasheet use these values. N is 128, 256 or 1024 counted cycles. A conversion takes N + 8 cycles of 100 ns: a start blank of two cycles, then four quarters of N/4 counted cycles with a frozen, blanked window of two cycles between each pair of quarters.
 
 Pins
 ----

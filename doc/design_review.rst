@@ -152,5 +152,5 @@ The plan was reviewed before design work, a second set of cases was read from th
      - ``signoff sim signoff/column.toml replica_mismatch --corner typ --samples 20``: Vgs sigma 1.03 mV for one 20 um / 1.5 um device, 0.20 mV for m=40 and for one device of 40 fingers
    * - D1 VREP level not in the datasheet
      - risks typ_count
-     - the datasheet gives VREP, 1.0 V below the held reset level, and the 40 uA reference into VBN
-     - typ_count 77 at VREP 1.3 V and 40 uA (CI at commit 2e050a0)
+     - the datasheet gives VREP (1.0 V below the held reset level) and the 40 uA reference
+     - typ_count 77 at VREP 1.3 V and 40 uA (CI at commit 2e050a0, drawn core)

@@ -67,6 +67,8 @@ CI aims at 30 minutes. Each configuration's time is printed by `make signoff`; t
 | signoff/vi_pair.toml | 9 s |
 | whole .ci/run | 4429 s (74 min); 89 min at commit 498e27e |
 
+The same work ran again at commit 27f15e3, which changed documents only, in a fresh clone with an empty HOME on an 8-core 2.0 GHz Xeon: exit 0 in 8034 s (134 min), the column 7356 s, comparator 349 s, swap 190 s and vi_pair 22 s, with the same figures (typ_count 77, swap_hold 0.112, settling 15.4% at slow). Its cores are slower, not shared: the typ bench alone on the idle machine took 222 s (`signoff sim signoff/column.toml typ --corner typ`), against 112 to 120 s in the hand runs at commit 3d1db15. On such a machine CI runs over its 120 minutes.
+
 The run is over the 45 minutes aimed at, and the column's configuration takes nearly all of it, because its locked rows hold about nine hours of single-thread simulation. The times per run below are from hand runs at typical on the drawn core (extracted swap, vi_pair and comparator, schematic sample_hold and feedback) at commit 3d1db15:
 
 - 80 test-mode conversions (40 seeds at typ and 40 at slow), each an N = 256 conversion of the whole column on transistors: 233 s for the conversion and 27 s for its three pair benches (`signoff sim signoff/column.toml testmode --corner typ --samples 2`);
