@@ -71,12 +71,21 @@ test: pytest
 pytest:
 	python3 -m pytest -q tests
 
+# The drawn blocks' configurations run beside the column's, which fills every core for over an hour
+# and idles some of them in its last runs and its fault runs. Each block writes its own log, printed
+# after the column's output; every configuration's time is printed.
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		started=$$(date +%s); signoff run $$config -j $$(nproc) || status=1; \
-		echo "$$config: $$(( $$(date +%s) - started )) s"; \
-	done; exit $$status
+	@mkdir -p build/ci; pids=""; for config in $(BLOCK_CONFIGS); do \
+		log=build/ci/$$(basename $$config .toml).log; \
+		{ started=$$(date +%s); code=0; signoff run $$config -j $$(nproc) > $$log 2>&1 || code=1; \
+		  echo "$$config: $$(( $$(date +%s) - started )) s" >> $$log; exit $$code; } & pids="$$pids $$!"; \
+	done; \
+	status=0; started=$$(date +%s); signoff run $(CONFIG) -j $$(nproc) || status=1; \
+	echo "$(CONFIG): $$(( $$(date +%s) - started )) s"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/ci/$$(basename $$config .toml).log; done; exit $$status
 
 pending:
 	@echo "PENDING (signoff/pending)"

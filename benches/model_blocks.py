@@ -1,3 +1,6 @@
+import fcntl
+import hashlib
+import pickle
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -255,12 +258,53 @@ def corner_parameters(tag="corner"):
     return block_parameters(tag, header, netlist)
 
 
+# The mismatch-free twin is the same for every seed of one corner: without the mismatch sections the
+# seed option draws nothing, and the 40 seeds of the CI run at commit 27f15e3 printed the same
+# nominal_* figures to the last digit. The first seed of a run fits it and keeps it under build/;
+# the others wait on its lock and read it. The key holds everything the fit reads.
+NOMINAL_STORE = ROOT / "build" / "model_nominal"
+NOMINAL_SOURCES = (BENCHES / "model_dc.sp", BENCHES / "model_charge.sp", BENCHES / "model_comparator.sp",
+                   BENCHES / "model_swap.sp", CONVERSION_DECK, ROOT / "spice" / "pigsac_bias.spice",
+                   BENCHES / "model_blocks.py", BENCHES / "column_run.py", BENCHES / "testmode.py",
+                   ROOT / "pigsac" / "model" / "column.py", ROOT / "pigsac" / "model" / "fitting.py")
+
+
+def seedless(header):
+    """The header without comment lines and without the seed option, which only the mismatch sections read."""
+    lines = [re.sub(r"\bseed=\S+\s*", "", line) for line in header.split("\n") if not line.startswith("*")]
+    return "\n".join(lines)
+
+
+def nominal_key(header, netlist, temperature):
+    digest = hashlib.sha256()
+    for part in (seedless(header), netlist, temperature, *(path.read_text() for path in NOMINAL_SOURCES)):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:32]
+
+
 def nominal_parameters(tag="nominal"):
-    """The same on the corner's models without mismatch."""
+    """The same on the corner's models without mismatch, fitted once for all seeds of a run."""
     env = environment()
     header = nominal_header(Path(env["SIGNOFF_HEADER"]).read_text())
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    return block_parameters(tag, header, netlist)
+    store = NOMINAL_STORE / f"{nominal_key(header, netlist, env.get('SIGNOFF_TEMP', '27'))}.pickle"
+    store.parent.mkdir(parents=True, exist_ok=True)
+    with open(store.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if store.exists():
+            try:
+                found = pickle.loads(store.read_bytes())
+            except Exception as error:
+                raise BenchError(f"{store}: unreadable nominal parameters ({error}); remove it") from error
+            if not (isinstance(found, tuple) and len(found) == 2 and isinstance(found[0], Parameters)):
+                raise BenchError(f"{store}: holds no nominal parameters; remove it")
+            return found
+        found = block_parameters(tag, header, netlist)
+        partial = store.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps(found))
+        partial.replace(store)
+        return found
 
 
 def noise_seed():

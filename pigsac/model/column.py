@@ -174,10 +174,13 @@ def convert(parameters, vdiff, n=128, test=False, swap=True, chop=True, vreset=2
     rng = np.random.default_rng(seed) if parameters.noise and seed is not None else None
     reset, signal = held_levels(parameters, vdiff, vreset, rng)
     follower_a, follower_b = parameters.followers
-    cache = {}
+    cache, rounded = {}, {}
 
     def settled(follower_index, sink_index, gate):
-        key = (follower_index, sink_index, round(gate, 12))
+        # round() with digits is slow, and a gate holds one value for a whole half
+        if gate not in rounded:
+            rounded[gate] = round(gate, 12)
+        key = (follower_index, sink_index, rounded[gate])
         if key not in cache:
             follower = parameters.followers[follower_index]
             sink = parameters.sinks[sink_index]

@@ -1,0 +1,71 @@
+"""The mismatch-free twin of the model bench, fitted once for all seeds of a corner."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model_blocks  # noqa: E402
+from column_run import BenchError  # noqa: E402
+from pigsac.model import ideal_parameters  # noqa: E402
+
+HEADER = """* typ sample {seed}
+.lib /kit/cornerMOShv.lib mos_tt_mismatch
+.lib /kit/cornerRES.lib res_typ_mismatch
+.option seed={seed} method=gear
+.temp 27
+"""
+
+
+def twin_run(monkeypatch, tmp_path, seed, header=HEADER, netlist="cells"):
+    (tmp_path / f"header_{seed}.spice").write_text(header.format(seed=seed))
+    (tmp_path / "cells.spice").write_text(netlist)
+    for name, value in (("SIGNOFF_HEADER", str(tmp_path / f"header_{seed}.spice")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "cells.spice")), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_VDDD", "1.2"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    return model_blocks.nominal_parameters()
+
+
+@pytest.fixture
+def fits(monkeypatch, tmp_path):
+    """Stub block fit that records the headers it was given."""
+    seen = []
+
+    def fit(tag, header, netlist):
+        seen.append(header)
+        return ideal_parameters(), 1e-4 * len(seen)
+    monkeypatch.setattr(model_blocks, "NOMINAL_STORE", tmp_path / "store")
+    monkeypatch.setattr(model_blocks, "block_parameters", fit)
+    return seen
+
+
+def test_seeds_share_one_fit(monkeypatch, tmp_path, fits):
+    first = twin_run(monkeypatch, tmp_path, 1)
+    second = twin_run(monkeypatch, tmp_path, 2)
+    assert len(fits) == 1 and second == first
+    # the fit saw the header without the mismatch sections
+    assert "mos_tt\n" in fits[0] and "_mismatch" not in fits[0]
+
+
+def test_other_corner_or_netlist_fits_again(monkeypatch, tmp_path, fits):
+    twin_run(monkeypatch, tmp_path, 1)
+    twin_run(monkeypatch, tmp_path, 1, header=HEADER.replace("mos_tt", "mos_ss"))
+    twin_run(monkeypatch, tmp_path, 1, netlist="cells with a forced follower")
+    assert len(fits) == 3
+
+
+def test_seedless_keeps_other_options():
+    assert model_blocks.seedless(HEADER.format(seed=7)) == model_blocks.seedless(HEADER.format(seed=31))
+    assert "method=gear" in model_blocks.seedless(HEADER.format(seed=7))
+    assert "typ sample" not in model_blocks.seedless(HEADER.format(seed=7))
+
+
+@pytest.mark.parametrize("content", [b"", b"not a pickle", b"\x80\x04N."])
+def test_garbled_store_fails(monkeypatch, tmp_path, fits, content):
+    twin_run(monkeypatch, tmp_path, 1)
+    for store in (tmp_path / "store").glob("*.pickle"):
+        store.write_bytes(content)
+    with pytest.raises(BenchError):
+        twin_run(monkeypatch, tmp_path, 2)
