@@ -28,15 +28,6 @@ RESET_RELEASE = 0.2e-6
 SOLVER = ".option method=gear reltol=1e-3 klu cshunt=1e-16"
 FALLBACK_SOLVER = ".option method=gear reltol=1e-4 cshunt=1e-16"
 
-# The test-mode benches read only the two counts and the held levels of their conversions. At 3e-3
-# a conversion took a third less time, and 13 seeds read the same counts as at 1e-3 with held
-# levels within 0.4 mV; 4 of 8 typical seeds collapsed and went on to 1e-3
-# (doc/ci_time.rst). Every other conversion keeps SOLVER: its fractions of a step need it.
-COUNT_SOLVER = ".option method=gear reltol=3e-3 klu cshunt=1e-16"
-
-# A run that collapses is repeated with the next solver of this chain
-SOLVERS = (COUNT_SOLVER, SOLVER, FALLBACK_SOLVER)
-
 COLUMN_NODES = {name: f"xcolumn.{name}" for name in ("q_l", "swap", "int_rst", "freeze", "chop")}
 
 
@@ -59,7 +50,7 @@ def set_param(text, name, value):
     return pattern.sub(f".param {name} = {value}", text)
 
 
-def conversion_deck(vdiff, n=128, test=False, tstop=None, extra="", netlist=None, solver=SOLVER):
+def conversion_deck(vdiff, n=128, test=False, tstop=None, extra="", netlist=None):
     env = environment()
     if n not in NSEL:
         raise BenchError(f"N = {n} is not one of {sorted(NSEL)}")
@@ -73,7 +64,7 @@ def conversion_deck(vdiff, n=128, test=False, tstop=None, extra="", netlist=None
     if found != 1:
         raise BenchError("the deck needs exactly one .tran line")
     body = body.replace("$ROOT", str(ROOT))
-    header = f".include {env['SIGNOFF_HEADER']}\n.include {netlist or env['SIGNOFF_NETLIST']}\n{solver}\n"
+    header = f".include {env['SIGNOFF_HEADER']}\n.include {netlist or env['SIGNOFF_NETLIST']}\n{SOLVER}\n"
     return f"{title}\n{header}{extra}{body}"
 
 
@@ -98,21 +89,10 @@ def run_deck(text, name):
     try:
         return run_once(text, name)
     except TimestepError as error:
-        tighter = next_solver(text)
-        if tighter is None:
+        if SOLVER not in text:
             raise
-        current, following = tighter
-        print(f"{name}: {error}; repeated with '{following}'", file=sys.stderr)
-        return run_deck(text.replace(current, following), f"{name}_retry")
-
-
-def next_solver(text):
-    """(the deck's solver line, the next one of the chain), or None where the deck has none or the last."""
-    lines = text.split("\n")
-    for current, following in zip(SOLVERS, SOLVERS[1:]):
-        if current in lines:
-            return current, following
-    return None
+        print(f"{name}: {error}; repeated with '{FALLBACK_SOLVER}'", file=sys.stderr)
+        return run_once(text.replace(SOLVER, FALLBACK_SOLVER), f"{name}_retry")
 
 
 class TimestepError(BenchError):
@@ -141,12 +121,11 @@ def run_once(text, name):
     return output, elapsed
 
 
-def convert(vdiff, n=128, test=False, name=None, extra="", netlist=None, solver=SOLVER):
+def convert(vdiff, n=128, test=False, name=None, extra="", netlist=None):
     """One transistor-level conversion; returns the extracted conversion, waveforms and run time."""
     name = name or f"conversion_{n}_{'test' if test else 'normal'}_{vdiff:.3f}"
     folder = Path(environment()["SIGNOFF_DIR"])
-    text = conversion_deck(vdiff, n, test, extra=extra, netlist=netlist, solver=solver)
-    text = text.replace("write conversion.raw", f"write {name}.raw")
+    text = conversion_deck(vdiff, n, test, extra=extra, netlist=netlist).replace("write conversion.raw", f"write {name}.raw")
     _, elapsed = run_deck(text, name)
     waves = read_raw(folder / f"{name}.raw")
     result = conversion(waves, float(environment()["SIGNOFF_VDDD"]), test_mode=test, names=COLUMN_NODES,

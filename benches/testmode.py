@@ -3,7 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from column_run import COUNT_SOLVER, ROOT, BenchError, convert, environment, printed, report, run_deck
+from column_run import ROOT, BenchError, convert, environment, printed, report, run_deck
 from pigsac import falling_edges, rising_edges, sample, sign_error, testmode_error
 
 N = 256
@@ -124,7 +124,7 @@ def main():
         copy = Path(env["SIGNOFF_DIR"]) / "forced_cells.spice"
         copy.write_text(netlist)
 
-    result, waves, _ = convert(0.0, N, test=True, name="testmode", netlist=copy, solver=COUNT_SOLVER)
+    result, waves, _ = convert(0.0, N, test=True, name="testmode", netlist=copy)
     v_r, v_s = held_levels(waves, vdd)
     vref_shift = v_r - float(re.search(r"^\.param vrep = (\S+)$", (ROOT / "benches" / "conversion.sp").read_text(),
                                        flags=re.MULTILINE).group(1))
