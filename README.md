@@ -56,32 +56,26 @@ The open rows are listed in signoff/pending with their attempts: settling and sw
 
 ## CI time
 
-CI aims at 30 minutes. Each configuration's time is printed by `make signoff`; the times below are those of the CI run named above (commit 2e050a0).
+CI has 120 minutes and aims at under 90 on 8 cores. `make signoff` runs the three block configurations beside the column's, prints the column's output as it runs and the blocks' logs after it, and gives each configuration's time. The times below are those of the CI run of commit 15d5b8d, in a fresh clone with an empty HOME on an 8-core 2.0 GHz Xeon:
 
 | configuration | 8 cores |
 |---|---|
-| setup, pytest and netlists | 46 s |
-| signoff/column.toml | 4154 s (69 min) |
-| signoff/comparator.toml | 161 s |
-| signoff/swap.toml | 59 s |
-| signoff/vi_pair.toml | 9 s |
-| whole .ci/run | 4429 s (74 min); 89 min at commit 498e27e |
+| setup, pytest and netlists | 50 s |
+| signoff/column.toml | 7111 s (119 min): rows 6705 s, fault runs 405 s |
+| signoff/comparator.toml, beside the column | 522 s |
+| signoff/swap.toml, beside the column | 338 s |
+| signoff/vi_pair.toml, beside the column | 62 s |
+| whole .ci/run | 7161 s (119.4 min) |
 
-The same work ran again at commit 27f15e3, which changed documents only, in a fresh clone with an empty HOME on an 8-core 2.0 GHz Xeon: exit 0 in 8034 s (134 min), the column 7356 s, comparator 349 s, swap 190 s and vi_pair 22 s, with the same figures (typ_count 77, swap_hold 0.112, settling 15.4% at slow). Its cores are slower, not shared: the typ bench alone on the idle machine took 222 s (`signoff sim signoff/column.toml typ --corner typ`), against 112 to 120 s in the hand runs at commit 3d1db15. On such a machine CI runs over its 120 minutes.
+It ended with exit 0: SIGNOFF OPEN for the column, with only the pending swap_hold and settling rows failing, faults 3 of 3, and SIGNOFF PASS for the three blocks. Every one of the column's 25 figures, every test-mode seed's counts and error and every model seed's printed figures equal those of the CI run at commit 27f15e3. The run fits the 120 minutes by under a minute: this machine ran its test-mode conversions about a fifth slower than in the run at 27f15e3, which took 8034 s, so CI is not yet safe on it.
 
-The run is over the 45 minutes aimed at, and the column's configuration takes nearly all of it, because its locked rows hold about nine hours of single-thread simulation. The times per run below are from hand runs at typical on the drawn core (extracted swap, vi_pair and comparator, schematic sample_hold and feedback) at commit 3d1db15:
+The column's locked rows hold most of the time: 80 test-mode conversions of the whole column at N = 256 took 5 to 7 minutes each on this machine, about an hour of the 8 cores by themselves, and the 40 model seeds, the four-corner sweep and the 50-minute sequencer power run come on top. Its three fault runs follow its rows, and the longest is a test-mode conversion. The same work took 4429 s at commit 2e050a0 on a machine whose cores ran a conversion in about half the time, and 8034 s at commit 27f15e3 on this kind of machine.
 
-- 80 test-mode conversions (40 seeds at typ and 40 at slow), each an N = 256 conversion of the whole column on transistors: 233 s for the conversion and 27 s for its three pair benches (`signoff sim signoff/column.toml testmode --corner typ --samples 2`);
-- 40 model seeds, each with its mismatch-free twin: about 175 s a seed since the swap deck runs at reltol 1e-4, 307 s before (doc/solver_tolerance.rst);
-- the sweep at four corners (five N = 128 conversions each, about 110 s a conversion), the settle, twice, forced and typ benches and the fault runs;
-- the sequencer power run on 2,181 stdcell transistors: 31 minutes on one thread (doc/failures/sequencer_power_run.rst, attempt 11).
+Since commit 27f15e3 the model bench fits its mismatch-free twin once per corner instead of once for each of its 40 seeds, the model's loop runs three times faster, and the block configurations no longer wait for the column; every figure of the model row stayed the same. Solver settings tried on the test-mode conversion either collapsed the time step in some seeds or saved under 8%. doc/ci_time.rst has the core-minutes per bench and every attempt with its runs.
 
-On 8 cores that work cannot take much under an hour. A conversion spends 100 of its 120 s loading the PSP device models, at 3.7 Newton iterations a time point (`rusage all` on the typ deck, doc/solver_tolerance.rst), and of the solver settings tried on the conversion deck only the truncation tolerance cut it without moving a figure (doc/xtrtol.rst). The sequencer power run now completes on its first setting: in the run at commit 498e27e its first setting collapsed at 6.46 us and the repeat added 50 minutes (doc/failures/sequencer_power_run.rst). On a machine with 2 cores the same work would take about four and a half hours and would not fit the 120 minutes of CI.
+Next steps, each to be taken only where every figure stays:
 
-Plan to bring it down, in order, each to be taken only where every figure stays as in doc/xtrtol.rst:
-
-1. The set-up before START (sampling of both levels and the pedestal, 3.5 us) holds 19% of the time points of an N = 128 conversion and 12% of an N = 256 one (raw files of the hand runs above). Sampling windows of 8 time constants (0.8 us) rather than 12 (1.2 us) leave 0.02 LSB of settling error at N = 128 and bring the set-up to about 2.7 us: about 4% of the sweep and typ work and 3% of test mode, some 2 minutes of CI.
-2. The three block configurations (about 4 minutes) and the column's fault runs (3 to 4 minutes on at most three workers) run one after the other at the end; started beside the column's last test-mode and model runs, they fill cores that now idle, some 5 minutes.
-3. Beyond that the time is set by the locked sample counts: 80 test-mode conversions at N = 256 are about 60% of the column's work, so the run stays near an hour on 8 cores until those rows change.
+1. At reltol 3e-3 a test-mode conversion takes a third less time with the same counts, but half of the typical seeds collapse the time step, most of them 53 to 55 ns into a cycle, as the comparator latches (doc/ci_time.rst). Found and removed, that collapse would take about 10 minutes off CI.
+2. The set-up before START (sampling of both levels and the pedestal, 3.5 us) holds 12% of the time points of an N = 256 conversion. Sampling windows of 8 time constants (0.8 us) rather than 12 (1.2 us) leave 0.02 LSB of settling error at N = 128 and bring the set-up to about 2.7 us: about 3% of the test-mode work.
 
 Layout pictures: doc/swap_layout.png, doc/vi_pair_layout.png, doc/comparator_layout.png. The corner crossings are in doc/crossings.rst, the test-mode error budget in doc/testmode_budget.rst, the count budget in doc/count_budget.rst and the truncation tolerance of the conversion deck in doc/xtrtol.rst.
