@@ -260,9 +260,10 @@ def corner_parameters(tag="corner"):
 
 # The mismatch-free twin is the same for every seed of one corner: without the mismatch sections the
 # seed option draws nothing, and the 40 seeds of the CI run at commit 27f15e3 printed the same
-# nominal_* figures to the last digit. The first seed of a run fits it and keeps it under build/;
-# the others wait on its lock and read it. The key holds everything the fit reads.
-NOMINAL_STORE = ROOT / "build" / "model_nominal"
+# nominal_* figures to the last digit. The first seed of a run fits it and keeps it in the bench's
+# folder, beside the seeds' own folders, which signoff empties at every run; the others wait on its
+# lock and read it. The key tells corners and netlists apart and holds every source the fit reads.
+NOMINAL_STORE = None  # the parent of SIGNOFF_DIR; tests set their own
 NOMINAL_SOURCES = (BENCHES / "model_dc.sp", BENCHES / "model_charge.sp", BENCHES / "model_comparator.sp",
                    BENCHES / "model_swap.sp", CONVERSION_DECK, ROOT / "spice" / "pigsac_bias.spice",
                    BENCHES / "model_blocks.py", BENCHES / "column_run.py", BENCHES / "testmode.py",
@@ -288,7 +289,8 @@ def nominal_parameters(tag="nominal"):
     env = environment()
     header = nominal_header(Path(env["SIGNOFF_HEADER"]).read_text())
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    store = NOMINAL_STORE / f"{nominal_key(header, netlist, env.get('SIGNOFF_TEMP', '27'))}.pickle"
+    folder = NOMINAL_STORE or Path(env["SIGNOFF_DIR"]).resolve().parent
+    store = folder / f"nominal_{nominal_key(header, netlist, env.get('SIGNOFF_TEMP', '27'))}.pickle"
     store.parent.mkdir(parents=True, exist_ok=True)
     with open(store.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)

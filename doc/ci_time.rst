@@ -1,7 +1,7 @@
 CI time on the 8-core machine
 =============================
 
-The CI run of commit 27f15e3 took 8034 s on an 8-core 2.0 GHz Xeon, over the 120 minutes that CI has. The column's specification rows took 114 minutes, its three fault runs 8.3 minutes after them, and the three block configurations 9.4 minutes one after the other at the end. The column's runs held 882 core-minutes (first to last file written in each run folder of that CI run):
+The CI run of commit 27f15e3 took 8034 s on an 8-core 2.0 GHz Xeon, over the 120 minutes that CI has. The column's specification rows took 114 minutes, its three fault runs 8.3 minutes after them, and the three block configurations 9.4 minutes one after the other at the end. Every run named here simulates the column with swap, vi_pair and comparator from their extracted layouts and sample_hold and feedback from their schematics, as CI does. The column's runs held 882 core-minutes (first to last file written in each run folder of that CI run):
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ A test-mode seed spent about 90% of its time in the conversion and the rest in i
 What was changed
 ----------------
 
-1. The mismatch-free twin of the model bench is fitted once per corner and run (benches/model_blocks.py). The 40 seeds of the CI run printed the same ``nominal_*`` figures to the last digit, because without the mismatch sections the seed option draws nothing. A hand run of seeds 1 to 3 (``signoff sim signoff/column.toml model --corner typ --samples 3``) printed every figure as the CI run did.
+1. The mismatch-free twin of the model bench is fitted once per corner and run, and kept in the bench's run folder, which signoff empties at each run (benches/model_blocks.py). The 40 seeds of the CI run printed the same ``nominal_*`` figures to the last digit, because without the mismatch sections the seed option draws nothing. A hand run of seeds 1 to 3 (``signoff sim signoff/column.toml model --corner typ --samples 3``) printed every figure as the CI run did.
 2. The model's conversion loop rounds each gate level once, not on every cycle: the sweeps take a third of the time, with the same counts as before (three seeds, the three variants of the model bench and two parameter sets, compared with the code of commit b20c2dc).
 3. ``make signoff`` starts the block configurations beside the column's.
 

@@ -65,7 +65,21 @@ def test_seedless_keeps_other_options():
 @pytest.mark.parametrize("content", [b"", b"not a pickle", b"\x80\x04N."])
 def test_garbled_store_fails(monkeypatch, tmp_path, fits, content):
     twin_run(monkeypatch, tmp_path, 1)
-    for store in (tmp_path / "store").glob("*.pickle"):
+    for store in (tmp_path / "store").glob("nominal_*.pickle"):
         store.write_bytes(content)
     with pytest.raises(BenchError):
         twin_run(monkeypatch, tmp_path, 2)
+
+
+def test_store_sits_beside_the_seed_folders(monkeypatch, tmp_path):
+    """Without a set store, the twin is kept in the parent of the run folder, which signoff empties."""
+    monkeypatch.setattr(model_blocks, "block_parameters", lambda tag, header, netlist: (ideal_parameters(), 0.0))
+    seed_folder = tmp_path / "model" / "typ_sample_1"
+    seed_folder.mkdir(parents=True)
+    (tmp_path / "h.spice").write_text(HEADER.format(seed=1))
+    (tmp_path / "n.spice").write_text("cells")
+    for name, value in (("SIGNOFF_HEADER", str(tmp_path / "h.spice")), ("SIGNOFF_NETLIST", str(tmp_path / "n.spice")),
+                        ("SIGNOFF_DIR", str(seed_folder)), ("SIGNOFF_VDDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    model_blocks.nominal_parameters()
+    assert len(list((tmp_path / "model").glob("nominal_*.pickle"))) == 1
