@@ -10,8 +10,10 @@ VARIANTS = (("residual_offset", True, True), ("offset_before", False, True), ("o
 
 
 def main():
+    # The first seed fits the shared twin before its own benches
+    twin = nominal_parameters("nominal", wait=False)
     seeded, seeded_rms = corner_parameters("seed")
-    nominal, nominal_rms = nominal_parameters("nominal")
+    nominal, nominal_rms = twin or nominal_parameters("nominal")
     report_parameters("seed", seeded, seeded_rms)
     report_parameters("nominal", nominal, nominal_rms)
 

@@ -2,6 +2,7 @@ import fcntl
 import hashlib
 import pickle
 import re
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -255,52 +256,73 @@ def corner_parameters(tag="corner"):
     env = environment()
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    return block_parameters(tag, header, netlist)
+    if MISMATCH.search(header):
+        return block_parameters(tag, header, netlist)
+    return stored_parameters(tag, header, netlist)
 
 
-# The mismatch-free twin is the same for every seed of one corner: without the mismatch sections the
-# seed option draws nothing, and the 40 seeds of the CI run at commit 27f15e3 printed the same
-# nominal_* figures to the last digit. The first seed of a run fits it and keeps it in the bench's
-# folder, beside the seeds' own folders, which signoff empties at every run; the others wait on its
-# lock and read it. The key tells corners and netlists apart and holds every source the fit reads.
-NOMINAL_STORE = None  # the parent of SIGNOFF_DIR; tests set their own
+def nominal_parameters(tag="nominal", wait=True):
+    """The same on the corner's models without mismatch, fitted once for all seeds of a run.
+
+    With wait=False, None is returned at once where another run holds the fit's lock.
+    """
+    env = environment()
+    header = nominal_header(Path(env["SIGNOFF_HEADER"]).read_text())
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    return stored_parameters(tag, header, netlist, wait)
+
+
+# SHARED FITS
+# Without the mismatch sections the seed option draws nothing, so a fit depends only on the corner,
+# the netlist and the decks: the 40 seeds of the CI run at commit 27f15e3 printed the same nominal_*
+# figures to the last digit, and at typ the model bench's twin, the inl bench and the sweep bench fit
+# the same parameters. The first run of a signoff run fits them and keeps them in the folder above the
+# benches' own folders, which signoff empties at every run; the others read them. A model seed that
+# finds the twin's fit under way runs its own block benches first and only then waits on the lock, so
+# that no run slot idles for the length of a fit. The key holds every source the fit reads.
+MISMATCH = re.compile(r"^\.lib \S+ \S+_mismatch$", re.MULTILINE)
+NOMINAL_STORE = None  # the benches' common folder, two levels above SIGNOFF_DIR; tests set their own
 NOMINAL_SOURCES = (BENCHES / "model_dc.sp", BENCHES / "model_charge.sp", BENCHES / "model_comparator.sp",
                    BENCHES / "model_swap.sp", CONVERSION_DECK, ROOT / "spice" / "pigsac_bias.spice",
                    BENCHES / "model_blocks.py", BENCHES / "column_run.py", BENCHES / "testmode.py",
                    ROOT / "pigsac" / "model" / "column.py", ROOT / "pigsac" / "model" / "fitting.py")
 
 
-def seedless(header):
-    """The header without comment lines and without the seed option, which only the mismatch sections read."""
-    lines = [re.sub(r"\bseed=\S+\s*", "", line) for line in header.split("\n") if not line.startswith("*")]
+def seedless(text):
+    """The text without comment lines and without the seed option, which only the mismatch sections read."""
+    lines = [re.sub(r"\bseed=\S+\s*", "", line) for line in text.split("\n") if not line.startswith("*")]
     return "\n".join(lines)
 
 
 def nominal_key(header, netlist, temperature):
     digest = hashlib.sha256()
-    for part in (seedless(header), netlist, temperature, *(path.read_text() for path in NOMINAL_SOURCES)):
+    for part in (seedless(header), seedless(netlist), temperature, *(path.read_text() for path in NOMINAL_SOURCES)):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()[:32]
 
 
-def nominal_parameters(tag="nominal"):
-    """The same on the corner's models without mismatch, fitted once for all seeds of a run."""
+def stored_parameters(tag, header, netlist, wait=True):
+    """Block parameters of a header without mismatch, fitted by the first run that asks for them."""
+    if MISMATCH.search(header):
+        raise BenchError("a header with mismatch sections has a fit of its own for every seed")
     env = environment()
-    header = nominal_header(Path(env["SIGNOFF_HEADER"]).read_text())
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    folder = NOMINAL_STORE or Path(env["SIGNOFF_DIR"]).resolve().parent
-    store = folder / f"nominal_{nominal_key(header, netlist, env.get('SIGNOFF_TEMP', '27'))}.pickle"
+    folder = NOMINAL_STORE or Path(env["SIGNOFF_DIR"]).resolve().parent.parent
+    store = folder / f"blocks_{nominal_key(header, netlist, env.get('SIGNOFF_TEMP', '27'))}.pickle"
     store.parent.mkdir(parents=True, exist_ok=True)
     with open(store.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX if wait else fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return None
         if store.exists():
             try:
                 found = pickle.loads(store.read_bytes())
             except Exception as error:
-                raise BenchError(f"{store}: unreadable nominal parameters ({error}); remove it") from error
+                raise BenchError(f"{store}: unreadable block parameters ({error}); remove it") from error
             if not (isinstance(found, tuple) and len(found) == 2 and isinstance(found[0], Parameters)):
-                raise BenchError(f"{store}: holds no nominal parameters; remove it")
+                raise BenchError(f"{store}: holds no block parameters; remove it")
+            print(f"{tag}: block parameters read from {store.name}, fitted by another run", file=sys.stderr)
             return found
         found = block_parameters(tag, header, netlist)
         partial = store.with_suffix(".partial")

@@ -1,6 +1,7 @@
 import argparse
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from column_run import ROOT, BenchError, convert, environment, printed, report, run_deck
@@ -96,9 +97,12 @@ def pair_offset(header, netlist, reference, common, tag):
 
     The mismatch-free pair is the reference netlist on the corner's models without mismatch.
     """
-    base = pair_charge(f"pair_{tag}", header, netlist, common, 0.0)
-    stepped = pair_charge(f"pair_{tag}_step", header, netlist, common, GATE_STEP)
-    nominal = pair_charge(f"pair_{tag}_nominal", nominal_header(header), reference, common, 0.0)
+    # The three decks are independent, so they run side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = (pool.submit(pair_charge, f"pair_{tag}", header, netlist, common, 0.0),
+                pool.submit(pair_charge, f"pair_{tag}_step", header, netlist, common, GATE_STEP),
+                pool.submit(pair_charge, f"pair_{tag}_nominal", nominal_header(header), reference, common, 0.0))
+        base, stepped, nominal = (run.result() for run in runs)
     slope = (stepped - base) / GATE_STEP
     if not all(math.isfinite(charge) for charge in (base, stepped, nominal)):
         raise BenchError(f"a pair charge is not a number: {base}, {stepped}, {nominal}")

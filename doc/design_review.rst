@@ -144,7 +144,7 @@ The plan was reviewed before design work, a second set of cases was read from th
      - pytest (tests/test_figures.py, tests/test_model.py, tests/test_balance.py, tests/test_headroom.py, tests/test_bias_power.py)
    * - R30 CI at 101 minutes
      - blocks every landing
-     - power row first in the locked file, ``set xtrtol=3`` in the conversion deck (every count and test-mode figure the same at four corners, doc/xtrtol.rst), each seed's model offset still read against the mismatch-free twin from the block benches, which is the same for every seed and is fitted once per corner and run (doc/ci_time.rst), the model's swap deck at reltol 1e-4 (doc/solver_tolerance.rst), and the sequencer power deck without the step limit that collapsed its first run (doc/failures/sequencer_power_run.rst), and the block configurations beside the column's
+     - power row first in the locked file, ``set xtrtol=3`` in the conversion deck (every count and test-mode figure the same at four corners, doc/xtrtol.rst), each seed's model offset still read against the mismatch-free twin from the block benches, which is the same for every seed and is fitted once per corner and signoff run and shared with the inl and sweep benches (doc/ci_time.rst), the model's swap deck at reltol 1e-4 (doc/solver_tolerance.rst), and the sequencer power deck without the step limit that collapsed its first run (doc/failures/sequencer_power_run.rst), and the block configurations beside the column's
      - CI at commit 15d5b8d: 7161 s on 8 cores (2.0 GHz Xeon), the column 7111 s with the same 25 figures as at commit 27f15e3; over the 90-minute aim, the next cuts in the README
    * - R31 replica copies share one mismatch draw
      - risks the mismatch rows

@@ -71,11 +71,11 @@ It ended with exit 0: SIGNOFF OPEN for the column, with only the pending swap_ho
 
 The column's locked rows hold most of the time: 80 test-mode conversions of the whole column at N = 256 took 5 to 7 minutes each on this machine, about an hour of the 8 cores by themselves, and the 40 model seeds, the four-corner sweep and the 50-minute sequencer power run come on top. Its three fault runs follow its rows, and the longest is a test-mode conversion. The same work took 4429 s at commit 2e050a0 on a machine whose cores ran a conversion in about half the time, and 8034 s at commit 27f15e3 on this kind of machine.
 
-Since commit 27f15e3 the model bench fits its mismatch-free twin once per corner instead of once for each of its 40 seeds, the model's loop runs three times faster, and the block configurations no longer wait for the column; every figure of the model row stayed the same. Solver settings tried on the test-mode conversion either collapsed the time step in some seeds or saved under 8%. doc/ci_time.rst has the core-minutes per bench and every attempt with its runs.
+Since commit 27f15e3 the model bench fits its mismatch-free twin once per corner instead of once for each of its 40 seeds, the model's loop runs three times faster, and the block configurations no longer wait for the column; every figure of the model row stayed the same. Since commit 15d5b8d the block fits without mismatch are made once per corner and shared by the model, inl and sweep benches, a model seed no longer idles while another fits the twin, and the three pair decks of a test-mode seed run side by side. Solver settings tried on the test-mode conversion either collapsed the time step in some seeds or saved under 8%. doc/ci_time.rst has the core-minutes per bench and every attempt with its runs.
 
 Next steps, each to be taken only where every figure stays:
 
-1. At reltol 3e-3 a test-mode conversion takes a third less time with the same counts, but half of the typical seeds collapse the time step, most of them 53 to 55 ns into a cycle, as the comparator latches (doc/ci_time.rst). Found and removed, that collapse would take about 10 minutes off CI.
+1. At reltol 3e-3 a test-mode conversion takes a third less time with the same counts, but half of the typical seeds collapse the time step, most of them 53 to 55 ns into a cycle, as the comparator latches. The collapse is a NaN in the induced-gate-noise branch of the kit's PSP103 model, which carries no current outside a noise analysis (doc/ci_time.rst). With that branch off in transient runs, a change for the kit and not for these benches, the test-mode conversions could run at 3e-3, about 10 minutes of CI.
 2. The set-up before START (sampling of both levels and the pedestal, 3.5 us) holds 12% of the time points of an N = 256 conversion. Sampling windows of 8 time constants (0.8 us) rather than 12 (1.2 us) leave 0.02 LSB of settling error at N = 128 and bring the set-up to about 2.7 us: about 3% of the test-mode work.
 
 Layout pictures: doc/swap_layout.png, doc/vi_pair_layout.png, doc/comparator_layout.png. The corner crossings are in doc/crossings.rst, the test-mode error budget in doc/testmode_budget.rst, the count budget in doc/count_budget.rst and the truncation tolerance of the conversion deck in doc/xtrtol.rst.
