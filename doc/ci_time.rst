@@ -41,7 +41,9 @@ Changes after commit 15d5b8d
 
 4. Block fits without mismatch are shared by the benches of one signoff run. At typ the model bench's twin, the inl bench and the model part of the sweep fit the same parameters (in the CI run at 15d5b8d the inl bench printed every ``model_*`` figure equal to the ``nominal_*`` figures of the model seeds, and the cell files of the two benches differ only in their comment line). The fit is kept two levels above each bench's own folder, in build/signoff/column/spec, which signoff empties at every run. Its key holds the header and the netlist without comment lines and without the seed option, the temperature and every source that the fit reads. A header with mismatch sections never takes a stored fit, because each seed draws its own devices.
 5. A model seed that finds the twin's fit under way runs its own block benches first and waits on the lock only then. In the run at 15d5b8d a model seed took 165 s on average for about 128 s of its own work, because the seeds that started while the first one fitted the twin waited for it with their run slots idle.
-6. The three pair decks of a test-mode seed run side by side. Alone they take about 12 s each, so the forced bench, which signoff starts among the last rows, and the forced fault run, which ends CI, each finish about 25 s sooner.
+6. The three pair decks of a test-mode seed run side by side. Alone they take about 12 s each. The forced bench, which signoff starts among the last rows, spent 53 s on them in the CI run at 15d5b8d and 18 s side by side in a hand run (``signoff sim signoff/column.toml forced --corner typ``, every figure as in that CI run), and the forced fault run, which ends CI, gains as much.
+
+With changes 4 to 6 the CI run of commit ba8acc3 (fresh clone, empty HOME, the same machine) ended with exit 0 in 6519 s: the column 6461 s (its rows 6178 s, its fault runs 281 s), and beside it comparator 549 s, swap 310 s and vi_pair 60 s. The column's 25 figures and every printed figure of the 80 test-mode seeds and the 40 model seeds equal those of the run at 15d5b8d. The model seeds took 5209 core-seconds against 6611, the inl bench 3 s against 174 s, and the rows ended 527 s sooner. Part of the gain is the machine: the test-mode samples, whose work did not change, ended 155 s sooner than in the run at 15d5b8d.
 
 Cause of the collapse at the latch
 ----------------------------------

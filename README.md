@@ -56,20 +56,20 @@ The open rows are listed in signoff/pending with their attempts: settling and sw
 
 ## CI time
 
-CI has 120 minutes and aims at under 90 on 8 cores. `make signoff` runs the three block configurations beside the column's, prints the column's output as it runs and the blocks' logs after it, and gives each configuration's time. The times below are those of the CI run of commit 15d5b8d, in a fresh clone with an empty HOME on an 8-core 2.0 GHz Xeon:
+CI has 120 minutes and aims at under 90 on 8 cores. `make signoff` runs the three block configurations beside the column's, prints the column's output as it runs and the blocks' logs after it, and gives each configuration's time. The times below are those of the CI run of commit ba8acc3, in a fresh clone with an empty HOME on an 8-core 2.0 GHz Xeon:
 
 | configuration | 8 cores |
 |---|---|
-| setup, pytest and netlists | 50 s |
-| signoff/column.toml | 7111 s (119 min): rows 6705 s, fault runs 405 s |
-| signoff/comparator.toml, beside the column | 522 s |
-| signoff/swap.toml, beside the column | 338 s |
-| signoff/vi_pair.toml, beside the column | 62 s |
-| whole .ci/run | 7161 s (119.4 min) |
+| setup, pytest and netlists | 58 s |
+| signoff/column.toml | 6461 s (108 min): rows 6178 s, fault runs 281 s |
+| signoff/comparator.toml, beside the column | 549 s |
+| signoff/swap.toml, beside the column | 310 s |
+| signoff/vi_pair.toml, beside the column | 60 s |
+| whole .ci/run | 6519 s (108.7 min) |
 
-It ended with exit 0: SIGNOFF OPEN for the column, with only the pending swap_hold and settling rows failing, faults 3 of 3, and SIGNOFF PASS for the three blocks. Every one of the column's 25 figures, every test-mode seed's counts and error and every model seed's printed figures equal those of the CI run at commit 27f15e3. The run fits the 120 minutes by under a minute: this machine ran its test-mode conversions about a fifth slower than in the run at 27f15e3, which took 8034 s, so CI is not yet safe on it.
+It ended with exit 0: SIGNOFF OPEN for the column, with only the pending swap_hold and settling rows failing, faults 3 of 3, and SIGNOFF PASS for the three blocks. Every one of the column's 25 figures, every test-mode seed's printed figures and every model seed's printed figures equal those of the CI runs at commits 15d5b8d (7161 s) and 27f15e3 (8034 s). The run is 11 minutes inside the 120 but still over the 90-minute aim, and this machine's speed varies by about a fifth from run to run.
 
-The column's locked rows hold most of the time: 80 test-mode conversions of the whole column at N = 256 took 5 to 7 minutes each on this machine, about an hour of the 8 cores by themselves, and the 40 model seeds, the four-corner sweep and the 50-minute sequencer power run come on top. Its three fault runs follow its rows, and the longest is a test-mode conversion. The same work took 4429 s at commit 2e050a0 on a machine whose cores ran a conversion in about half the time, and 8034 s at commit 27f15e3 on this kind of machine.
+The column's locked rows hold most of the time: 80 test-mode conversions of the whole column at N = 256 took 5 to 7 minutes each on this machine (10 minutes for the first two, which share the cores with the block configurations), about an hour of the 8 cores by themselves, and the 40 model seeds, the four-corner sweep and the 50-minute sequencer power run come on top. Its three fault runs follow its rows, and the longest is a test-mode conversion. The same work took 4429 s at commit 2e050a0 on a machine whose cores ran a conversion in about half the time.
 
 Since commit 27f15e3 the model bench fits its mismatch-free twin once per corner instead of once for each of its 40 seeds, the model's loop runs three times faster, and the block configurations no longer wait for the column; every figure of the model row stayed the same. Since commit 15d5b8d the block fits without mismatch are made once per corner and shared by the model, inl and sweep benches, a model seed no longer idles while another fits the twin, and the three pair decks of a test-mode seed run side by side. Solver settings tried on the test-mode conversion either collapsed the time step in some seeds or saved under 8%. doc/ci_time.rst has the core-minutes per bench and every attempt with its runs.
 
