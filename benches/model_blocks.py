@@ -10,7 +10,7 @@ import numpy as np
 
 from column_run import ROOT, BenchError, environment, printed, report, run_deck, set_param
 from pigsac.model import CYCLE, Parameters, fitting, sweep_counts
-from testmode import mirror_device, nominal_header
+from testmode import MISMATCH_LIB, mirror_device, nominal_header
 
 BENCHES = ROOT / "benches"
 CONVERSION_DECK = BENCHES / "conversion.sp"
@@ -256,7 +256,7 @@ def corner_parameters(tag="corner"):
     env = environment()
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    if MISMATCH.search(header):
+    if MISMATCH_LIB.search(header):
         return block_parameters(tag, header, netlist)
     return stored_parameters(tag, header, netlist)
 
@@ -280,9 +280,8 @@ def nominal_parameters(tag="nominal", wait=True):
 # benches' own folders, which signoff empties at every run; the others read them. A model seed that
 # finds the twin's fit under way runs its own block benches first and only then waits on the lock, so
 # that no run slot idles for the length of a fit. The key holds every source the fit reads.
-MISMATCH = re.compile(r"^\.lib \S+ \S+_mismatch$", re.MULTILINE)
-NOMINAL_STORE = None  # the benches' common folder, two levels above SIGNOFF_DIR; tests set their own
-NOMINAL_SOURCES = (BENCHES / "model_dc.sp", BENCHES / "model_charge.sp", BENCHES / "model_comparator.sp",
+FIT_STORE = None  # the benches' common folder, two levels above SIGNOFF_DIR; tests set their own
+FIT_SOURCES = (BENCHES / "model_dc.sp", BENCHES / "model_charge.sp", BENCHES / "model_comparator.sp",
                    BENCHES / "model_swap.sp", CONVERSION_DECK, ROOT / "spice" / "pigsac_bias.spice",
                    BENCHES / "model_blocks.py", BENCHES / "column_run.py", BENCHES / "testmode.py",
                    ROOT / "pigsac" / "model" / "column.py", ROOT / "pigsac" / "model" / "fitting.py")
@@ -294,9 +293,9 @@ def seedless(text):
     return "\n".join(lines)
 
 
-def nominal_key(header, netlist, temperature):
+def fit_key(header, netlist, temperature):
     digest = hashlib.sha256()
-    for part in (seedless(header), seedless(netlist), temperature, *(path.read_text() for path in NOMINAL_SOURCES)):
+    for part in (seedless(header), seedless(netlist), temperature, *(path.read_text() for path in FIT_SOURCES)):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()[:32]
@@ -304,11 +303,11 @@ def nominal_key(header, netlist, temperature):
 
 def stored_parameters(tag, header, netlist, wait=True):
     """Block parameters of a header without mismatch, fitted by the first run that asks for them."""
-    if MISMATCH.search(header):
+    if MISMATCH_LIB.search(header):
         raise BenchError("a header with mismatch sections has a fit of its own for every seed")
     env = environment()
-    folder = NOMINAL_STORE or Path(env["SIGNOFF_DIR"]).resolve().parent.parent
-    store = folder / f"blocks_{nominal_key(header, netlist, env.get('SIGNOFF_TEMP', '27'))}.pickle"
+    folder = FIT_STORE or Path(env["SIGNOFF_DIR"]).resolve().parent.parent
+    store = folder / f"blocks_{fit_key(header, netlist, env.get('SIGNOFF_TEMP', '27'))}.pickle"
     store.parent.mkdir(parents=True, exist_ok=True)
     with open(store.with_suffix(".lock"), "w") as lock:
         try:

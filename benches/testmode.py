@@ -69,9 +69,12 @@ def forced_netlist(netlist, shift):
     return netlist[:match.start()] + "\n".join(lines) + netlist[match.end():]
 
 
+MISMATCH_LIB = re.compile(r"^(\.lib \S+ \S+)_mismatch$", re.MULTILINE)
+
+
 def nominal_header(header):
     """The corner header with the mismatch-free model sections."""
-    return re.sub(r"^(\.lib \S+ \S+)_mismatch$", r"\1", header, flags=re.MULTILINE)
+    return MISMATCH_LIB.sub(r"\1", header)
 
 
 # FOLLOWER-PAIR BENCH

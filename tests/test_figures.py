@@ -399,6 +399,20 @@ def test_pair_offset_fails_on_a_dead_or_garbled_step(monkeypatch):
         testmode.pair_offset(SEED_HEADER, "seed cells", "reference cells", 2.0, "seed")
 
 
+def test_pair_offset_fails_when_one_deck_fails(monkeypatch):
+    """The decks run side by side; a failed one still ends the bench."""
+    nulls = {(SEED_HEADER, "seed cells"): 1e-3, (NOMINAL_HEADER, "reference cells"): 0.0}
+    good = fake_pair(nulls, 3e-12)[0]
+
+    def pair_charge(name, header, netlist, common, step):
+        if name.endswith("_nominal"):
+            raise BenchError(f"ngspice stopped on {name}")
+        return good(name, header, netlist, common, step)
+    monkeypatch.setattr(testmode, "pair_charge", pair_charge)
+    with pytest.raises(BenchError, match="_nominal"):
+        testmode.pair_offset(SEED_HEADER, "seed cells", "reference cells", 2.0, "seed")
+
+
 # PRINTED VALUES
 
 def test_printed_values_in_order():

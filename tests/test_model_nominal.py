@@ -36,7 +36,7 @@ def fits(monkeypatch, tmp_path):
     def fit(tag, header, netlist):
         seen.append(header)
         return ideal_parameters(), 1e-4 * len(seen)
-    monkeypatch.setattr(model_blocks, "NOMINAL_STORE", tmp_path / "store")
+    monkeypatch.setattr(model_blocks, "FIT_STORE", tmp_path / "store")
     monkeypatch.setattr(model_blocks, "block_parameters", fit)
     return seen
 
@@ -124,3 +124,9 @@ def test_busy_twin_is_left_to_its_fitter(monkeypatch, tmp_path, fits):
     found = model_blocks.nominal_parameters(wait=False)
     assert found is not None and found == twin_run(monkeypatch, tmp_path, 2)
     assert len(fits) == 1
+
+
+def test_seedless_netlist_drops_only_comments():
+    assert model_blocks.fit_key("h", "* The cells of bench inl\ncells", "27") == \
+        model_blocks.fit_key("h", "* The cells of bench model\ncells", "27")
+    assert model_blocks.fit_key("h", "cells", "27") != model_blocks.fit_key("h", "other cells", "27")
